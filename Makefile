@@ -1,15 +1,25 @@
 # limpid-sar make targets
 
 CONFIG := signoff/limpid_sar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 
 BENCHES := convert fir_notch power comparator_trim sampler
 
-.PHONY: build rtl netlist test pytest signoff demo $(BENCHES)
+.PHONY: build rtl netlist test pytest signoff demo venv $(BENCHES)
 
 build: rtl netlist
+
+# Python environment from requirements.txt
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # sequencer for d_cosim
 rtl: build/rtl/sar_sequencer.vvp
@@ -19,24 +29,28 @@ build/rtl/sar_sequencer.vvp: rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv
 	iverilog -g2012 -o $@ -s sar_sequencer_cosim rtl/sar_sequencer_cosim.sv rtl/sar_sequencer.sv
 
 # generated array netlist, which must match the committed one
-netlist:
-	mkdir -p build
+netlist: venv
 	$(PYTHON) -m limpid.cdac_netlist build/cdac_array.spice
 	cmp build/cdac_array.spice spice/cdac_array.spice
 
 test: build pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -v tests
 
-signoff:
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+# Run every configuration, even after one fails, and exit with the worst status.
+signoff: venv
+	@worst=0; \
+	for config in $(CONFIGS); do \
+		PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $$config; status=$$?; \
+		echo "$$config: exit $$status"; \
+		[ $$status -gt $$worst ] && worst=$$status; \
+	done; \
+	exit $$worst
 
 # 4-tap converter rejecting a 1 MHz tone at typical
 demo: build
-	$(SIGNOFF) sim $(CONFIG) fir_notch --corner typical
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) fir_notch --corner typical
 
 $(BENCHES): build
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)

@@ -6,12 +6,13 @@ CORNER ?= typical
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python
 
 BENCHES := convert fir_notch power comparator_trim sampler
 
-.PHONY: build rtl netlist test pytest signoff demo venv $(BENCHES)
+.PHONY: build rtl netlist layout test pytest signoff demo venv $(BENCHES)
 
-build: rtl netlist
+build: rtl netlist layout
 
 # Python environment from requirements.txt
 venv: $(VENV)/done
@@ -32,6 +33,15 @@ build/rtl/sar_sequencer.vvp: rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv
 netlist: venv
 	$(PYTHON) -m limpid.cdac_netlist build/cdac_array.spice
 	cmp build/cdac_array.spice spice/cdac_array.spice
+
+# drawn CDAC core, and its picture for the datasheet
+layout: build/layout/cdac_core.gds
+
+build/layout/cdac_core.gds: layout/cdac_core.py spice/bank_sampler.spice spice/cdac_array.spice spice/cdac_core.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/cdac_core.py
+
+doc/cdac_core_layout.png: build/layout/cdac_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/cdac_core.py --png $@
 
 test: build pytest signoff
 

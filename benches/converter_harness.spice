@@ -2,18 +2,15 @@
 
 * Give every node 1 TOhm to ground, because the operating point of the whole
 * converter does not converge without it. It moves a held bank by under 0.01 LSB.
-* Give every node 1 fF to ground too, because at slow_cold the transient
-* stopped with "timestep too small" a few ns after a clock edge, while the
-* bootstrap nodes of the samplers sat below vss. It also lands on the inner
-* node of each MIM unit, 16 fF a bank that is sampled but not switched by the
-* DAC, which raises the converter's gain by about 5 % in these benches.
-.option rshunt=1e12 cshunt=1e-15
+.option rshunt=1e12
 
 * supplies
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref_source vref_source 0 {vref}
 Rref vref_source vref 50
+Vcm_source vcm_source 0 {vcm}
+Rcm vcm_source vcm 1k
 
 * clock through 50 Ohm into a pad buffer
 Vclk clk_source 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
@@ -46,4 +43,4 @@ Xsequencer clk rst_n en mode1 mode0 cmp
 + code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vddd 0 sar_sequencer_cosim
 Xadc vinp vinn track15 track14 track13 track12 track11 track10 track9 track8 track7 track6 track5 track4 track3 track2 track1 track0 share eq cmp_clk
 + dac_pa7 dac_pa6 dac_pa5 dac_pa4 dac_pa3 dac_pa2 dac_pa1 dac_pb7 dac_pb6 dac_pb5 dac_pb4 dac_pb3 dac_pb2 dac_pb1 dac_na7 dac_na6 dac_na5 dac_na4 dac_na3 dac_na2 dac_na1 dac_nb7 dac_nb6 dac_nb5 dac_nb4 dac_nb3 dac_nb2 dac_nb1 dac_p0 dac_n0
-+ trim4 trim3 trim2 trim1 trim0 cmp vdda vddd vref 0 sar_adc
++ trim4 trim3 trim2 trim1 trim0 cmp vdda vddd vref vcm 0 sar_adc

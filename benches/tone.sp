@@ -14,6 +14,8 @@ limpid-sar tone: a -1 dBFS tone near F_S/2 in no-filter mode
 .param cycles = 31
 .param amplitude = {0.9 * pow(10, -1 / 20)}
 .param tone = {cycles / (records * conversion)}
+.csparam records = records
+.csparam cycles = cycles
 Bdiff diff 0 V = {amplitude} * sin(2 * pi * {tone} * (time - {first}) + 0.3)
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
@@ -31,6 +33,7 @@ set wr_vecnames
 save v(valid) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(diff)
 
 * run the whole record
+echo $&records $&cycles > tone_record.txt
 run
 wrdata tone.txt v(valid) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(diff)
 .endc

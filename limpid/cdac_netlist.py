@@ -1,29 +1,37 @@
 """CDAC array netlist generator."""
 
 import argparse
+import math
 import sys
 
 BANKS = 16
 UNITS_PER_BANK = 16
 SIDES = ("p", "n")
 UNIT_SIZE = "3.6u"
+UNIT_FF = 20.0
+
+# cap_cmim in fF per um2 and per um of edge
+MIM_AREA = 1.5
+MIM_FRINGE = 0.04 * 4
+
+# Switches take 0.2 um, where the product of on-resistance and off-leakage is lowest.
+SWITCH_LENGTH = 0.2
+
+# Sampled top-plate parasitic of a bank as a share of its units. Each large
+# bit gets that share of its own capacitance on xp and xn, driven with it, so
+# that the DAC's steps grow as much as the sampled charge does. Smaller bits
+# are left out, which leaves under 0.1 % of gain error.
+COMPENSATION = 0.05
+SMALLEST_COMPENSATION_FF = 3.0
 
 # Bits 7 to 1 are split into halves a and b; bit 0 and the dummy are single units.
 BITS = (7, 6, 5, 4, 3, 2, 1)
 LARGE_BITS_PER_BANK = {7: 4, 6: 2, 5: 1}
 
-# Each tap group of four banks holds the same set of small units, except for
-# the half of bit 2 and the one odd unit that closes the group.
+# Every four banks in index order hold the same set of small units, except
+# for the half of bit 2 and the one odd unit that closes the four. The drawn
+# core places the banks, so the tap groups are not these fours.
 ODD_UNITS = ("1a", "1b", "0", "dummy")
-
-# Estimated wire loads in fF, for compact 4 x 4 bank clusters and one trunk per
-# bottom-plate net that visits every cluster holding one of its units.
-TOP_PLATE_WIRE = 12.0
-COMPARATOR_INPUT_WIRE = 45.0
-SHARE_GATE_WIRE = 25.0
-BOTTOM_PLATE_TRUNK = 10.0
-BOTTOM_PLATE_PER_BANK = 2.0
-BOTTOM_PLATE_PER_UNIT = 0.2
 
 
 def small_units(bank):
@@ -66,7 +74,7 @@ def ports():
     names += [f"t{bank}n" for bank in range(BANKS)]
     names += ["xp", "xn"]
     names += bottom_plate_nets("p") + bottom_plate_nets("n")
-    return names + ["share", "eq", "vdda", "vss"]
+    return names + ["share", "eq", "vcm", "vdda", "vss"]
 
 
 def diffusion(width_um):
@@ -94,124 +102,85 @@ def wrap(words, prefix):
     return lines
 
 
-def control_chain(signal):
-    """Return the inverters that make the inverted, restored and late copies."""
+def inverter(name, output, input_, nmos_um, pmos_um, reason):
+    """Return the two devices of one inverter on vdda."""
     return [
-        f"* {signal} drivers",
-        mos(f"{signal}_n_n", f"{signal}_n", signal, "vss", "vss", "nmos", 0.3, 0.13,
-            "inverted control"),
-        mos(f"{signal}_n_p", f"{signal}_n", signal, "vdda", "vdda", "pmos", 0.6, 0.13,
-            "inverted control"),
-        mos(f"{signal}_d_n", f"{signal}_d", f"{signal}_n", "vss", "vss", "nmos", 0.3, 0.13,
-            "control restored on vdda"),
-        mos(f"{signal}_d_p", f"{signal}_d", f"{signal}_n", "vdda", "vdda", "pmos", 0.6, 0.13,
-            "control restored on vdda"),
+        mos(f"{name}_n", output, input_, "vss", "vss", "nmos", nmos_um, 0.13, reason),
+        mos(f"{name}_p", output, input_, "vdda", "vdda", "pmos", pmos_um, 0.13, reason),
     ]
 
 
-def late_inverter(signal):
-    """Return the long-channel inverter that makes the late inverted control."""
+def gate_drivers(signal, nmos_um, pmos_um, reason):
+    """Return the inverters that make the inverted and restored gate levels."""
+    return ([f"* {signal} gate drivers"]
+            + inverter(f"{signal}_inv", f"{signal}_n", signal, nmos_um, pmos_um, reason)
+            + inverter(f"{signal}_buf", f"{signal}_d", f"{signal}_n", nmos_um, pmos_um, reason))
+
+
+def transmission_gate(name, first, second, on, off, width_um, reason):
+    """Return an NMOS and a PMOS in parallel, on while on is high."""
     return [
-        mos(f"{signal}_late_n_n", f"{signal}_late_n", f"{signal}_d", "vss", "vss", "nmos",
-            0.15, 2, "long channel, late signal after the gates are down"),
-        mos(f"{signal}_late_n_p", f"{signal}_late_n", f"{signal}_d", "vdda", "vdda", "pmos",
-            0.3, 2, "long channel, late signal after the gates are down"),
+        mos(f"{name}_n", first, on, second, "vss", "nmos", width_um, SWITCH_LENGTH, reason),
+        mos(f"{name}_p", first, off, second, "vdda", "pmos", width_um, SWITCH_LENGTH, reason),
     ]
 
 
-def share_bootstrap(side):
-    """Return the bootstrap that lifts the share gates of one side to x + vdda."""
-    x = f"x{side}"
-    gate = f"gate_share_{side}"
-    top, bottom = f"boot_top_{side}", f"boot_bottom_{side}"
-    pass_gate, cascode = f"pass_gate_{side}", f"cascode_{side}"
-    lines = [
-        f"* {side} share bootstrap",
-        "* While share is closed, every device that is off here hangs on the shared",
-        "* array, so each off path is a stack of three minimum-leakage devices.",
-        f"XCboot_{side} {top} {bottom} cap_cmim w=9.6u l=9.6u $ 140 fF against 35 fF of gates and wire",
-        mos(f"input_{side}", x, gate, bottom, "vss", "nmos", 0.3, 0.13,
-            "puts the boot capacitor under the comparator input"),
-    ]
-    # The first charge device takes the share gate of the other side, which is
-    # high whenever this side's x is low and its own gate sits below vdda.
-    other_gate = f"gate_share_{'n' if side == 'p' else 'p'}"
-    charge = ["vdda", f"charge_{side}_1", f"charge_{side}_2", f"charge_{side}_3", top]
-    lines.append(mos(f"charge_{side}0", charge[0], other_gate, charge[1], top, "pmos", 0.2, 0.13,
-                     "off while this side is low and its own gate under vdda"))
-    for index in range(1, 4):
-        lines.append(mos(f"charge_{side}{index}", charge[index], gate, charge[index + 1], top,
-                         "pmos", 0.2, 0.13, "recharges 140 fF well within a cycle, stacked against leakage"))
-    lines += [
-        mos(f"pass_{side}", gate, pass_gate, top, top, "pmos", 0.6, 0.13,
-            "share gates up within 15 ns at slow_cold"),
-        mos(f"pass_off_{side}", pass_gate, gate, top, top, "pmos", 0.15, 0.5,
-            "weak, loses to the start device"),
-        mos(f"pass_on_{side}", pass_gate, gate, bottom, "vss", "nmos", 0.15, 0.13,
-            "holds the pass gate at x while shared"),
-        mos(f"start_{side}", pass_gate, "share_d", bottom, "vss", "nmos", 0.3, 0.13,
-            "overcomes the weak pass-off device"),
-    ]
-    ground = [bottom, f"bottom_ground_{side}_1", f"bottom_ground_{side}_2", "vss"]
-    controls = ["share_n", "share_late_n", "share_late_n"]
-    for index in range(3):
-        lines.append(mos(f"bottom_{side}{index + 1}", ground[index], controls[index],
-                         ground[index + 1], "vss", "nmos", 0.2, 0.13,
-                         "on only once the share gates are down, stacked against leakage"))
-    lines.append(mos(f"cascode_{side}", gate, "vdda", cascode, "vss", "nmos", 0.3, 0.2,
-                     "keeps the pull-down within vdda, longer L for 1.5 V drain"))
-    off = [cascode, f"off_{side}_1", f"off_{side}_2", "vss"]
-    for index in range(3):
-        lines.append(mos(f"off_{side}{index + 1}", off[index], "share_n", off[index + 1], "vss",
-                         "nmos", 0.2, 0.13, "share gates down well within a cycle, stacked against leakage"))
-    return lines
-
-
-def level_divider():
-    """Return the diode string whose tap holds xp and xn while share is open."""
-    lines = [
-        "* comparator input level",
-        "* Five diodes in series hold xp and xn near 1/5 of vdda while share is open,",
-        "* so that the off share switch of a low bank sees a small drain-source",
-        "* voltage and that of a high bank sees its gate well below its source.",
-    ]
-    nodes = ["vdda", "divider_1", "divider_2", "divider_3", "level", "vss"]
-    for index in range(5):
-        upper, lower = nodes[index], nodes[index + 1]
-        lines.append(mos(f"divider_{index + 1}", upper, upper, lower, "vss", "nmos",
-                         0.15, 0.13, "minimum L has the highest Vt here, 0.24 nA at typical"))
+def eq_and_clamps():
+    """Return the eq gate between xp and xn and the clamps of both to vcm."""
+    lines = gate_drivers("eq", 0.3, 0.6, "three gates of 0.5 um")
+    lines.append("* eq switch and clamps")
+    lines += transmission_gate("eq", "xp", "xn", "eq_d", "eq_n", 0.5,
+                               "joins xp and xn between conversions")
     for side in SIDES:
-        lines.append(mos(f"hold_on_{side}", "level", "share_n", f"hold_pull_{side}", "vss",
-                         "nmos", 0.15, 0.13, f"x{side} to level while share is open"))
-        lines.append(mos(f"hold_late_{side}", f"hold_pull_{side}", "share_late_n", f"x{side}",
-                         "vss", "nmos", 0.15, 0.13, "late on, early off"))
+        lines += transmission_gate(f"clamp_{side}", f"x{side}", "vcm", "eq_d", "eq_n", 0.5,
+                                   f"x{side} to vcm within a cycle, opens half a cycle before share")
     return lines
 
 
 def share_switches():
-    """Return the 32 share switches, one per bank and side."""
-    lines = ["* share switches"]
+    """Return the 32 share gates, one per bank and side."""
+    lines = gate_drivers("share", 1.0, 2.0, "32 gates of 1 um and 20 fF of route in 2 ns")
+    lines.append("* share switches")
     for side in SIDES:
         for bank in range(BANKS):
-            lines.append(mos(f"share_{side}{bank}", f"t{bank}{side}", f"gate_share_{side}",
-                             f"x{side}", "vss", "nmos", 0.2, 0.13,
-                             "least off-leakage of any width, narrower leaks more"))
+            lines += transmission_gate(f"share_{side}{bank}", f"t{bank}{side}", f"x{side}",
+                                       "share_d", "share_n", 1.0,
+                                       "50 kOhm at slow_cold settles a bank in 10 ns")
     return lines
 
 
-def eq_switch():
-    """Return the eq transmission gate between xp and xn and its drivers."""
-    return [
-        "* eq switch",
-        mos("eq_n_n", "eq_n", "eq", "vss", "vss", "nmos", 0.3, 0.13, "inverted eq"),
-        mos("eq_n_p", "eq_n", "eq", "vdda", "vdda", "pmos", 0.6, 0.13, "inverted eq"),
-        mos("eq_d_n", "eq_d", "eq_n", "vss", "vss", "nmos", 0.3, 0.13, "eq restored on vdda"),
-        mos("eq_d_p", "eq_d", "eq_n", "vdda", "vdda", "pmos", 0.6, 0.13, "eq restored on vdda"),
-        mos("eq_nmos", "xp", "eq_d", "xn", "vss", "nmos", 0.2, 0.13,
-            "only equalises, least off-leakage of any width"),
-        mos("eq_pmos", "xp", "eq_n", "xn", "vdda", "pmos", 0.2, 0.13,
-            "only equalises, least off-leakage of any width"),
-    ]
+def mim_side_um(capacitance_ff):
+    """Return the side of a square cap_cmim of the given capacitance."""
+    side = (-MIM_FRINGE + math.sqrt(MIM_FRINGE ** 2 + 4 * MIM_AREA * capacitance_ff)) / (2 * MIM_AREA)
+    return round(side / 0.005) * 0.005
+
+
+def unit_count(net):
+    """Return how many units sit on a bottom-plate net."""
+    side = net[-1]
+    return sum(bottom_plate_net(slot, side) == net
+               for bank in range(BANKS) for slot in bank_units(bank))
+
+
+def compensation_sizes():
+    """Return the side in um of the square compensation capacitor of each bottom-plate net."""
+    sizes = {}
+    for side in SIDES:
+        for net in bottom_plate_nets(side):
+            target = COMPENSATION * unit_count(net) * UNIT_FF
+            if target >= SMALLEST_COMPENSATION_FF:
+                sizes[net] = mim_side_um(target)
+    return sizes
+
+
+def compensation():
+    """Return the capacitors that give each large bit the sampled parasitic's share."""
+    lines = ["* gain compensation"]
+    for net, side_um in compensation_sizes().items():
+        target = COMPENSATION * unit_count(net) * UNIT_FF
+        lines.append(f"XCcomp_{net} x{net[-1]} {net} cap_cmim w={side_um:.3f}u l={side_um:.3f}u "
+                     f"$ {target:.1f} fF, {COMPENSATION:.1%} of the units on {net}")
+    return lines
 
 
 def units():
@@ -227,37 +196,6 @@ def units():
     return lines
 
 
-def bottom_plate_load(net):
-    """Return the estimated wire load of a bottom-plate net in fF."""
-    count = 0
-    banks = set()
-    side = net[-1]
-    for bank in range(BANKS):
-        for slot in bank_units(bank):
-            if bottom_plate_net(slot, side) == net:
-                count += 1
-                banks.add(bank)
-    if count == 0:
-        raise ValueError(f"no unit on {net}")
-    return BOTTOM_PLATE_TRUNK + BOTTOM_PLATE_PER_BANK * len(banks) + BOTTOM_PLATE_PER_UNIT * count
-
-
-def wire_loads():
-    """Return the estimated wire loads, to be dropped once the array is drawn."""
-    lines = ["* estimated wire loads"]
-    for side in SIDES:
-        for bank in range(BANKS):
-            lines.append(f"Xwire_t{bank}{side} t{bank}{side} vss cparasitic c={TOP_PLATE_WIRE:g}f")
-    for side in SIDES:
-        lines.append(f"Xwire_x{side} x{side} vss cparasitic c={COMPARATOR_INPUT_WIRE:g}f")
-        lines.append(f"Xwire_gate_share_{side} gate_share_{side} vss cparasitic "
-                     f"c={SHARE_GATE_WIRE:g}f")
-    for side in SIDES:
-        for net in bottom_plate_nets(side):
-            lines.append(f"Xwire_{net} {net} vss cparasitic c={bottom_plate_load(net):.3g}f")
-    return lines
-
-
 def netlist(command):
     """Return the whole cdac_array subcircuit as text."""
     lines = [
@@ -266,14 +204,10 @@ def netlist(command):
     ]
     lines += wrap(ports(), ".subckt cdac_array")
     sections = [
-        control_chain("share") + late_inverter("share"),
-        eq_switch(),
-        share_bootstrap("p"),
-        share_bootstrap("n"),
-        level_divider(),
+        eq_and_clamps(),
         share_switches(),
+        compensation(),
         units(),
-        wire_loads(),
     ]
     for section in sections:
         lines.append("")

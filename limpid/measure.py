@@ -75,6 +75,51 @@ def linefit_error(inputs, codes):
     return float(np.max(np.abs(codes - (slope * inputs + intercept))))
 
 
+# Transfer of the 9-bit converter: 512 codes over 1.8 V differential
+LSB_V = 1.8 / 512
+MID_SCALE = 255.5
+
+# Limits past which a run is refused as not converting at all
+GAIN_REFUSED_PCT = 2.0
+ZERO_REFUSED_CODES = 3.0
+
+
+def transfer(inputs, codes):
+    """Gain error in percent and the code at zero input, from a line through DC points.
+
+    The ideal converter gives one code per LSB_V, and its fitted line passes
+    MID_SCALE at zero input.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.shape != codes.shape or inputs.ndim != 1 or len(inputs) < 2:
+        raise MeasurementError("inputs and codes must be equal-length lists of two or more")
+    if np.ptp(inputs) == 0:
+        raise MeasurementError("every input is the same")
+    slope, intercept = np.polyfit(inputs, codes, 1)
+    return 100.0 * (slope * LSB_V - 1.0), float(intercept)
+
+
+def check_transfer(inputs, codes):
+    """Refuse codes that do not rise, or a gain or mid-scale far from the ideal.
+
+    Returns (gain_error_pct, zero_code) where the converter passes.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if inputs.shape != codes.shape:
+        raise MeasurementError("inputs and codes must be equal-length lists")
+    ordered = codes[np.argsort(inputs, kind="stable")]
+    if np.any(np.diff(ordered) <= 0):
+        raise MeasurementError(f"codes do not rise with the input: {ordered.astype(int).tolist()}")
+    gain_error, zero_code = transfer(inputs, codes)
+    if abs(gain_error) > GAIN_REFUSED_PCT:
+        raise MeasurementError(f"gain is {gain_error:+.2f} % off one code per {LSB_V * 1e3:.3f} mV")
+    if abs(zero_code - MID_SCALE) > ZERO_REFUSED_CODES:
+        raise MeasurementError(f"code at zero input is {zero_code:.2f}, not near {MID_SCALE}")
+    return gain_error, zero_code
+
+
 def tone_rejection_db(dc_inputs, dc_codes, amplitude, phase_codes, floor_lsb=0.5):
     """Rejection of a tone against the passband gain.
 

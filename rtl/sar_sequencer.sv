@@ -22,20 +22,21 @@ module sar_sequencer (
 );
 
   // Tap of every bank, bank 0 first. A bank stops tracking at the rising
-  // edge that ends the cycle of its tap. The common-centroid placement of the
-  // array decides which index belongs to which tap.
+  // edge that ends the cycle of its tap. The tables follow the placement of
+  // the drawn core (layout/cdac_core.py --tables), so that every tap of more
+  // than one bank sits on the array's centroid.
   localparam logic [63:0] TAPS_NO_FILTER = {
       4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
       4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0};
   localparam logic [63:0] TAPS_FOUR = {
-      4'd0, 4'd0, 4'd0, 4'd0, 4'd1, 4'd1, 4'd1, 4'd1,
-      4'd2, 4'd2, 4'd2, 4'd2, 4'd3, 4'd3, 4'd3, 4'd3};
+      4'd0, 4'd0, 4'd1, 4'd0, 4'd1, 4'd1, 4'd1, 4'd2,
+      4'd3, 4'd3, 4'd3, 4'd0, 4'd2, 4'd2, 4'd3, 4'd2};
   localparam logic [63:0] TAPS_FILTER_A = {
-      4'd0, 4'd1, 4'd2, 4'd3, 4'd3, 4'd4, 4'd5, 4'd5,
-      4'd6, 4'd6, 4'd7, 4'd8, 4'd8, 4'd9, 4'd10, 4'd11};
+      4'd3, 4'd3, 4'd2, 4'd0, 4'd5, 4'd5, 4'd9, 4'd1,
+      4'd6, 4'd6, 4'd4, 4'd11, 4'd8, 4'd8, 4'd7, 4'd10};
   localparam logic [63:0] TAPS_FILTER_B = {
-      4'd0, 4'd0, 4'd0, 4'd0, 4'd2, 4'd3, 4'd4, 4'd5,
-      4'd6, 4'd7, 4'd8, 4'd9, 4'd11, 4'd11, 4'd11, 4'd11};
+      4'd0, 4'd0, 4'd4, 4'd2, 4'd11, 4'd11, 4'd7, 4'd3,
+      4'd11, 4'd11, 4'd5, 4'd9, 4'd0, 4'd0, 4'd6, 4'd8};
 
   function automatic logic [3:0] bank_tap(input logic [1:0] selected, input int bank);
     logic [63:0] table_row;

@@ -1,67 +1,37 @@
-* Bank sampler with bootstrapped switches
-.subckt bank_sampler vinp vinn tkp tkn track vdda vss
+* Bank sampler with transmission-gate T-switches
+.subckt bank_sampler vinp vinn tkp tkn track vdda vss vcm
 
 * gate drivers
-XMtrack_n_n track_n track vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ starts the gate pull-down, sets the sampling edge
-XMtrack_n_p track_n track vdda vdda sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ balanced edges into eight gates
-XMtrack_d_n track_d track_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ restores track on vdda for the start devices
-XMtrack_d_p track_d track_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ balanced edges
-XMlate_n_n track_late_n track_d vss vss sg13_lv_nmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long channel, late signal after the gate is down
-XMlate_n_p track_late_n track_d vdda vdda sg13_lv_pmos w=0.3u l=2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long channel, late signal after the gate is down
+XMdrive_n track_n track vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ closes the bank, not timed
+XMdrive_p track_n track vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ inner PMOS off in 0.2 ns
+XMbuffer_n track_p track_n vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ inner NMOS off in 0.2 ns, sets the sampling instant
+XMbuffer_p track_p track_n vdda vdda sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ closes the bank, not timed
 
-* mid-node level
-* Five diodes in series hold the mid nodes near 1/5 of vdda while the bank
-* holds. The inner switch of a low held sample then sees a small drain-source
-* voltage, and that of a high one sees its gate well below its source.
-XMdivider_1 vdda vdda divider_1 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum L has the highest Vt here, 0.24 nA at typical
-XMdivider_2 divider_1 divider_1 divider_2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum L has the highest Vt here, 0.24 nA at typical
-XMdivider_3 divider_2 divider_2 divider_3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum L has the highest Vt here, 0.24 nA at typical
-XMdivider_4 divider_3 divider_3 level vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum L has the highest Vt here, 0.24 nA at typical
-XMdivider_5 level level vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ minimum L has the highest Vt here, 0.24 nA at typical
+* outer gate delay
+* The outer gates open about 2 ns after the inner ones. While the inner gate
+* opens, its far side is still held by the input, so less of its channel
+* charge reaches the bank, and the outer gates' charge returns to the input
+* only after every bank of the edge has opened.
+XRdelay_n track_p outer_p vss rhigh w=0.5u l=7u $ 20 kOhm into 100 fF of outer NMOS gates
+XRdelay_p track_n outer_n vss rhigh w=0.5u l=7u $ 20 kOhm into 110 fF of outer PMOS gates
 
-* p switch
-* No PMOS touches the held node, since one would leak too much at the top of
-* the input range at ff, 85 C and 1.08 V. The small inner NMOS alone holds the
-* bank, and the mid node on its far side is driven to level during the hold.
-XMouter_p vinp gate_p mid_p vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ a fifth of R(vcm), leaks only into the driven mid node
-XMinner_p mid_p gate_p tkp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ only device on the held node, R(vcm) 7 k at slow_cold
-XMmid_on_p level track_n mid_pull_p vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ mid node to level once the gate has fallen
-XMmid_late_p mid_pull_p track_late_n mid_p vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ late on, early off
+* p side
+* The outer gate leaks only into the middle node, which the clamp holds at vcm
+* while the bank holds, so it is sized for on-resistance alone. The inner gate
+* is the only one on the held node. Its leakage at fast_hot is set by width,
+* because overlap tunnelling (5 pA a um NMOS, 10 pA a um PMOS at 1.1 V) does not
+* fall with length, so each device takes the length that needs the least width.
+XMouter_n_p mid_p outer_p vinp vss sg13_lv_nmos w=12u l=0.3u ng=2 ad=2.28p as=4.08p pd=12.8u ps=25.4u $ 1.5 kOhm of the 10 kOhm at slow_cold
+XMouter_p_p mid_p outer_n vinp vdda sg13_lv_pmos w=20u l=0.2u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u $ 1.5 kOhm of the 10 kOhm at slow_cold
+XMinner_n_p tkp track_p mid_p vss sg13_lv_nmos w=1.8u l=0.3u ad=0.612p as=0.612p pd=4.28u ps=4.28u $ 8.3 kOhm at slow_cold with the PMOS, 16 pA a um at fast_hot
+XMinner_p_p tkp track_n mid_p vdda sg13_lv_pmos w=4u l=0.2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 11 pA a um at fast_hot, 3 of the 8.3 kOhm
+XMclamp_p mid_p track_p vcm vdda sg13_lv_pmos w=0.5u l=0.2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ on only after the inner NMOS is off
 
-* p bootstrap
-XCboot_p boot_top_p boot_bottom_p cap_cmim w=6.3u l=6.3u $ 60 fF, gate at vin + 0.88 vdda at slow_cold
-XMinput_p vinp gate_p boot_bottom_p vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ puts the boot capacitor under vin
-XMcharge_p vdda gate_p boot_top_p boot_top_p sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ recharges 60 fF in a few ns of hold
-XMpass_p gate_p pass_gate_p boot_top_p boot_top_p sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ gate at 90 % in 2.2 ns at slow_cold
-XMpass_off_p pass_gate_p gate_p boot_top_p boot_top_p sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak, loses to the start device
-XMpass_on_p pass_gate_p gate_p boot_bottom_p vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ holds the pass gate at vin while tracking
-XMstart_p pass_gate_p track_d boot_bottom_p vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ overcomes the weak pass-off device
-XMbottom_on_p boot_bottom_p track_n bottom_ground_p vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off before the input device turns on
-XMbottom_late_p bottom_ground_p track_late_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on after the switch has opened
-XMcascode_p gate_p vdda cascode_p vss sg13_lv_nmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeps the pull-down within vdda, longer L for 1.3 V of drain
-XMoff_p cascode_p track_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ switch cut off 0.5 ns after track falls at slow_cold
+* n side
+XMouter_n_n mid_n outer_p vinn vss sg13_lv_nmos w=12u l=0.3u ng=2 ad=2.28p as=4.08p pd=12.8u ps=25.4u $ 1.5 kOhm of the 10 kOhm at slow_cold
+XMouter_p_n mid_n outer_n vinn vdda sg13_lv_pmos w=20u l=0.2u ng=2 ad=3.8p as=6.8p pd=20.8u ps=41.4u $ 1.5 kOhm of the 10 kOhm at slow_cold
+XMinner_n_n tkn track_p mid_n vss sg13_lv_nmos w=1.8u l=0.3u ad=0.612p as=0.612p pd=4.28u ps=4.28u $ 8.3 kOhm at slow_cold with the PMOS, 16 pA a um at fast_hot
+XMinner_p_n tkn track_n mid_n vdda sg13_lv_pmos w=4u l=0.2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 11 pA a um at fast_hot, 3 of the 8.3 kOhm
+XMclamp_n mid_n track_p vcm vdda sg13_lv_pmos w=0.5u l=0.2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ on only after the inner NMOS is off
 
-* n switch
-XMouter_n vinn gate_n mid_n vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ a fifth of R(vcm), leaks only into the driven mid node
-XMinner_n mid_n gate_n tkn vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ only device on the held node, R(vcm) 7 k at slow_cold
-XMmid_on_n level track_n mid_pull_n vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ mid node to level once the gate has fallen
-XMmid_late_n mid_pull_n track_late_n mid_n vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ late on, early off
-
-* n bootstrap
-XCboot_n boot_top_n boot_bottom_n cap_cmim w=6.3u l=6.3u $ 60 fF, gate at vin + 0.88 vdda at slow_cold
-XMinput_n vinn gate_n boot_bottom_n vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ puts the boot capacitor under vin
-XMcharge_n vdda gate_n boot_top_n boot_top_n sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ recharges 60 fF in a few ns of hold
-XMpass_n gate_n pass_gate_n boot_top_n boot_top_n sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ gate at 90 % in 2.2 ns at slow_cold
-XMpass_off_n pass_gate_n gate_n boot_top_n boot_top_n sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak, loses to the start device
-XMpass_on_n pass_gate_n gate_n boot_bottom_n vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ holds the pass gate at vin while tracking
-XMstart_n pass_gate_n track_d boot_bottom_n vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ overcomes the weak pass-off device
-XMbottom_on_n boot_bottom_n track_n bottom_ground_n vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off before the input device turns on
-XMbottom_late_n bottom_ground_n track_late_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ on after the switch has opened
-XMcascode_n gate_n vdda cascode_n vss sg13_lv_nmos w=0.3u l=0.2u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ keeps the pull-down within vdda, longer L for 1.3 V of drain
-XMoff_n cascode_n track_n vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ switch cut off 0.5 ns after track falls at slow_cold
-
-* estimated wire loads
-Xwire_gate_p gate_p vss cparasitic c=1f
-Xwire_gate_n gate_n vss cparasitic c=1f
-Xwire_track_n track_n vss cparasitic c=1f
 .ends bank_sampler

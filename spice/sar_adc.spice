@@ -1,9 +1,9 @@
 * limpid-sar analog top level
 .subckt sar_adc vinp vinn track15 track14 track13 track12 track11 track10 track9 track8 track7 track6 track5 track4 track3 track2 track1 track0 share eq cmp_clk
 + dac_pa7 dac_pa6 dac_pa5 dac_pa4 dac_pa3 dac_pa2 dac_pa1 dac_pb7 dac_pb6 dac_pb5 dac_pb4 dac_pb3 dac_pb2 dac_pb1 dac_na7 dac_na6 dac_na5 dac_na4 dac_na3 dac_na2 dac_na1 dac_nb7 dac_nb6 dac_nb5 dac_nb4 dac_nb3 dac_nb2 dac_nb1 dac_p0 dac_n0
-+ trim4 trim3 trim2 trim1 trim0 cmp vdda vddd vref vss
++ trim4 trim3 trim2 trim1 trim0 cmp vdda vddd vref vcm vss
 
-* bank samplers
+* sampler controls
 Xbuf_track0 track0_b track0 vddd vss sg13g2_buf_1 $ one sampler driver input
 Xbuf_track1 track1_b track1 vddd vss sg13g2_buf_1 $ one sampler driver input
 Xbuf_track2 track2_b track2 vddd vss sg13g2_buf_1 $ one sampler driver input
@@ -20,29 +20,18 @@ Xbuf_track12 track12_b track12 vddd vss sg13g2_buf_1 $ one sampler driver input
 Xbuf_track13 track13_b track13 vddd vss sg13g2_buf_1 $ one sampler driver input
 Xbuf_track14 track14_b track14 vddd vss sg13g2_buf_1 $ one sampler driver input
 Xbuf_track15 track15_b track15 vddd vss sg13g2_buf_1 $ one sampler driver input
-Xsampler0 vinp vinn t0p t0n track0_b vdda vss bank_sampler
-Xsampler1 vinp vinn t1p t1n track1_b vdda vss bank_sampler
-Xsampler2 vinp vinn t2p t2n track2_b vdda vss bank_sampler
-Xsampler3 vinp vinn t3p t3n track3_b vdda vss bank_sampler
-Xsampler4 vinp vinn t4p t4n track4_b vdda vss bank_sampler
-Xsampler5 vinp vinn t5p t5n track5_b vdda vss bank_sampler
-Xsampler6 vinp vinn t6p t6n track6_b vdda vss bank_sampler
-Xsampler7 vinp vinn t7p t7n track7_b vdda vss bank_sampler
-Xsampler8 vinp vinn t8p t8n track8_b vdda vss bank_sampler
-Xsampler9 vinp vinn t9p t9n track9_b vdda vss bank_sampler
-Xsampler10 vinp vinn t10p t10n track10_b vdda vss bank_sampler
-Xsampler11 vinp vinn t11p t11n track11_b vdda vss bank_sampler
-Xsampler12 vinp vinn t12p t12n track12_b vdda vss bank_sampler
-Xsampler13 vinp vinn t13p t13n track13_b vdda vss bank_sampler
-Xsampler14 vinp vinn t14p t14n track14_b vdda vss bank_sampler
-Xsampler15 vinp vinn t15p t15n track15_b vdda vss bank_sampler
 
-* array with share and eq switches
+* core: bank samplers and array with share and eq switches
 Xbuf_share share_b share vddd vss sg13g2_buf_2 $ share drivers, trim gating and 20 fF of route
 Xbuf_eq eq_b eq vddd vss sg13g2_buf_1 $ one driver input
-Xarray t0p t1p t2p t3p t4p t5p t6p t7p t8p t9p t10p t11p t12p t13p t14p t15p t0n t1n t2n t3n t4n t5n t6n t7n t8n t9n t10n t11n t12n t13n t14n t15n
-+ xp xn bp7ap bp7bp bp6ap bp6bp bp5ap bp5bp bp4ap bp4bp bp3ap bp3bp bp2ap bp2bp bp1ap bp1bp bp0p bp7an bp7bn bp6an bp6bn bp5an bp5bn bp4an bp4bn bp3an bp3bn bp2an bp2bn bp1an bp1bn bp0n
-+ share_b eq_b vdda vss cdac_array
+Xcore vinp vinn track0_b track1_b track2_b track3_b track4_b track5_b track6_b
++ track7_b track8_b track9_b track10_b track11_b track12_b track13_b track14_b track15_b
++ xp xn bp7ap bp7bp bp6ap bp6bp bp5ap bp5bp bp4ap bp4bp bp3ap bp3bp bp2ap bp2bp bp1ap bp1bp bp0p
++ bp7an bp7bn bp6an bp6bn bp5an bp5bn bp4an bp4bn bp3an bp3bn bp2an bp2bn bp1an bp1bn bp0n
++ share_b eq_b vcm vdda vss cdac_core
+
+* common-mode decoupling
+XCvcm vcm vss cap_cmim w=25u l=25u $ 940 fF holds vcm while 34 clamps return their charge
 
 * bottom-plate drivers
 Xinv_dac_pa7 dac_pa7_b dac_pa7 vddd vss sg13g2_inv_1 $ one driver input

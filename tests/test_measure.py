@@ -8,7 +8,9 @@ import pytest
 from limpid.measure import (
     MeasurementError,
     average_power_uw,
+    check_transfer,
     tone_spectrum,
+    transfer,
     decode_codes,
     linefit_error,
     read_wrdata,
@@ -217,3 +219,54 @@ def test_spectrum_refuses_bad_input():
         tone_spectrum(codes[:4], 1)
     with pytest.raises(MeasurementError):
         tone_spectrum(np.full(64, 256.0), 31)
+
+
+# converter transfer
+
+LSB = 1.8 / 512
+LEVELS = [-0.79, -0.55, -0.31, -0.08, 0.13, 0.37, 0.60, 0.81]
+
+
+def ideal_codes(levels, gain=1.0, shift=0.0):
+    return [int(np.clip(np.floor(gain * level / LSB + 256 + shift), 0, 511)) for level in levels]
+
+
+def test_transfer_ideal_converter():
+    gain_error, zero_code = check_transfer(LEVELS, ideal_codes(LEVELS))
+    assert abs(gain_error) < 0.3
+    assert zero_code == pytest.approx(255.5, abs=0.5)
+
+
+def test_transfer_known_gain_and_offset():
+    gain_error, zero_code = transfer([-0.5, 0.5], [255.5 - 0.5 * 1.015 / LSB + 2, 255.5 + 0.5 * 1.015 / LSB + 2])
+    assert gain_error == pytest.approx(1.5, abs=1e-6)
+    assert zero_code == pytest.approx(257.5, abs=1e-6)
+
+
+def test_transfer_inputs_in_either_order():
+    codes = ideal_codes(LEVELS, gain=1.01)
+    forward = check_transfer(LEVELS, codes)
+    backward = check_transfer(LEVELS[::-1], codes[::-1])
+    assert forward == pytest.approx(backward)
+
+
+@pytest.mark.parametrize("codes", [
+    [255] * 8,
+    ideal_codes(LEVELS)[::-1],
+    ideal_codes(LEVELS, gain=0.75),
+    ideal_codes(LEVELS, gain=1.03),
+    ideal_codes(LEVELS, shift=4),
+    ideal_codes(LEVELS, shift=-4),
+])
+def test_transfer_refuses_a_converter_that_does_not_convert(codes):
+    with pytest.raises(MeasurementError):
+        check_transfer(LEVELS, codes)
+
+
+def test_transfer_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        check_transfer(LEVELS, ideal_codes(LEVELS)[:7])
+    with pytest.raises(MeasurementError):
+        transfer([0.1, 0.1], [200, 300])
+    with pytest.raises(MeasurementError):
+        transfer([0.1], [200])

@@ -34,9 +34,15 @@ XSPp inp trackb xp vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68
 XSNn inn track xn 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XSNp inn trackb xn vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* shared array, 256 units of 20 fF a side
+* shared array as the comparator sees it after share, about 5.8 pF a side with
+* the trim bank and input pair: 256 units of 20 fF, the gain-compensation
+* capacitors (6 % of the units) and the routes of the 16 bank top plates
 XCp xp 0 cap_cmim w=58.4u l=58.4u
 XCn xn 0 cap_cmim w=58.4u l=58.4u
+XCcompp xp 0 cap_cmim w=14.25u l=14.25u
+XCcompn xn 0 cap_cmim w=14.25u l=14.25u
+XWp xp 0 cparasitic c=192f
+XWn xn 0 cparasitic c=192f
 
 * trim off
 Vtrim trim 0 0

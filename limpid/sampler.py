@@ -199,8 +199,12 @@ def instances(text, names):
 
 
 def flat_devices(cells_text, deck_text, names):
-    """Every MOS of the named subcircuits in the deck, with top-level net names."""
-    cells = subcircuits(cells_text)
+    """Every MOS of the named subcircuits in the deck, with top-level net names.
+
+    A subcircuit may stand in the cells that signoff supplies or in the deck,
+    where signoff writes out the deck's own includes.
+    """
+    cells = subcircuits(cells_text + "\n" + deck_text)
     missing = [name for name in names if name not in cells]
     if missing:
         raise MeasurementError(f"no subcircuit {', '.join(missing)} in the netlist")

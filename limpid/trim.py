@@ -74,10 +74,11 @@ def find_threshold(decide, center, half_width, resolution, limit, stride=None):
     The search bisects center +/- half_width until the bracket is no wider
     than resolution and returns its middle. An end of the bracket that no
     decision has confirmed is tried at the end. Where the threshold lies
-    outside, the next bracket is the stride (2 * half_width unless given)
-    beyond that end. A bracket no wider than resolution makes the search a
-    check of a predicted threshold, which costs two decisions when it holds.
-    A threshold further than limit from center raises TrimError.
+    outside, the search steps out from that end by the stride (2 * half_width
+    unless given), doubled at each further step, until a decision turns, and
+    bisects that last step. A bracket no wider than resolution makes the
+    search a check of a predicted threshold, which costs two decisions when
+    it holds. A threshold further than limit from center raises TrimError.
     """
     if not callable(decide):
         raise TrimError("decide must be callable")
@@ -98,23 +99,27 @@ def find_threshold(decide, center, half_width, resolution, limit, stride=None):
             else:
                 low, low_seen = middle, True
 
-        # confirm the ends
+        # confirm the ends, stepping out by a doubling stride
+        # Each new end is tried before the bracket is bisected, so a threshold
+        # far outside costs a few decisions and not a bisection a stride.
         if not low_seen:
-            if _decision(decide, low):
-                high, high_seen = low, True
-                low = low - stride
-                if low < center - limit:
+            step = stride
+            while _decision(decide, low):
+                if low <= center - limit:
                     raise TrimError(f"no turn found within {limit} below {center}")
-                continue
+                high, high_seen = low, True
+                low, step = max(low - step, center - limit), 2 * step
             low_seen = True
+            continue
         if not high_seen:
-            if not _decision(decide, high):
-                low, low_seen = high, True
-                high = high + stride
-                if high > center + limit:
+            step = stride
+            while not _decision(decide, high):
+                if high >= center + limit:
                     raise TrimError(f"no turn found within {limit} above {center}")
-                continue
+                low, low_seen = high, True
+                high, step = min(high + step, center + limit), 2 * step
             high_seen = True
+            continue
         return 0.5 * (low + high)
 
 

@@ -51,53 +51,58 @@ XM31 bitn3 trim3 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 XM32 bitn3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, minimum
 
 * share gating
-XM33 kickp share vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ four driver gates
-XM34 kickp trim4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ four driver gates
+XM33 kickp share vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eight driver gates
+XM34 kickp trim4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eight driver gates
 XM35 kickp share kickps vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two in series
 XM36 kickps trim4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two in series
-XM37 kickn share vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ four driver gates
-XM38 kickn trimn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ four driver gates
+XM37 kickn share vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eight driver gates
+XM38 kickn trimn vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ eight driver gates
 XM39 kickn share kickns vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two in series
 XM40 kickns trimn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two in series
 
-* bottom-plate drivers on vref, xp side
-XM41 bp0s kickp vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 9 fF to vref well within the half cycle
-XM42 bp0 bitn0 bp0s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 9 fF to vref well within the half cycle
-XM43 bp0 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
-XM44 bp0 bitn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
-XM45 bp1s kickp vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 17 fF to vref well within the half cycle
-XM46 bp1 bitn1 bp1s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 17 fF to vref well within the half cycle
-XM47 bp1 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
-XM48 bp1 bitn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
-XM49 bp2s kickp vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 35 fF to vref well within the half cycle
-XM50 bp2 bitn2 bp2s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 35 fF to vref well within the half cycle
-XM51 bp2 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
-XM52 bp2 bitn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
-XM53 bp3s kickp vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 70 fF to vref well within the half cycle
-XM54 bp3 bitn3 bp3s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 70 fF to vref well within the half cycle
-XM55 bp3 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
-XM56 bp3 bitn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+* trim select levels on vref
+* Each select node is driven to vref or vss, and the kick device sits next to the
+* plate. With the kick device at vref, the node between the two PMOS of an
+* unselected bit floated, and the rising kick lifted it 0.235 V above its n-well.
+XM41 sel0 bitn0 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one unit to vref well within the half cycle
+XM42 sel0 bitn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, minimum
+XM43 sel1 bitn1 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 2 units to vref well within the half cycle
+XM44 sel1 bitn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, minimum
+XM45 sel2 bitn2 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 4 units to vref well within the half cycle
+XM46 sel2 bitn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, minimum
+XM47 sel3 bitn3 vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 8 units to vref well within the half cycle
+XM48 sel3 bitn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, minimum
 
-* bottom-plate drivers on vref, xn side
-XM57 bn0s kickn vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp0
-XM58 bn0 bitn0 bn0s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp0
-XM59 bn0 kickn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp0
-XM60 bn0 bitn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp0
-XM61 bn1s kickn vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp1
-XM62 bn1 bitn1 bn1s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp1
-XM63 bn1 kickn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp1
-XM64 bn1 bitn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp1
-XM65 bn2s kickn vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp2
-XM66 bn2 bitn2 bn2s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp2
-XM67 bn2 kickn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp2
-XM68 bn2 bitn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp2
-XM69 bn3s kickn vref vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp3
-XM70 bn3 bitn3 bn3s vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp3
+* trim drivers, xp side
+XM49 bp0 kickp sel0 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ one unit to vref well within the half cycle
+XM50 bp0 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+XM51 bp0 bitn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+XM52 bp1 kickp sel1 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 2 units to vref well within the half cycle
+XM53 bp1 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+XM54 bp1 bitn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+XM55 bp2 kickp sel2 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 4 units to vref well within the half cycle
+XM56 bp2 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+XM57 bp2 bitn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+XM58 bp3 kickp sel3 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 8 units to vref well within the half cycle
+XM59 bp3 kickp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+XM60 bp3 bitn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ holds the plate at vss
+
+* trim drivers, xn side
+XM61 bn0 kickn sel0 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp0
+XM62 bn0 kickn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp0
+XM63 bn0 bitn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp0
+XM64 bn1 kickn sel1 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp1
+XM65 bn1 kickn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp1
+XM66 bn1 bitn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp1
+XM67 bn2 kickn sel2 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp2
+XM68 bn2 kickn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp2
+XM69 bn2 bitn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp2
+XM70 bn3 kickn sel3 vref sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as bp3
 XM71 bn3 kickn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp3
 XM72 bn3 bitn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as bp3
 
 * trim capacitors, xp side
-XCP0 xp bp0 cap_cmim w=2.36u l=2.36u $ 8.7 fF unit, 1.5 mV on the 5.3 pF of each side
+XCP0 xp bp0 cap_cmim w=2.36u l=2.36u $ 8.7 fF unit, 1.36 mV step and 20.4 mV range on the 5.8 pF of xp
 XCP1 xp bp1 cap_cmim w=2.36u l=2.36u $ trim unit
 XCP2 xp bp1 cap_cmim w=2.36u l=2.36u $ trim unit
 XCP3 xp bp2 cap_cmim w=2.36u l=2.36u $ trim unit
@@ -152,4 +157,8 @@ XW18 bn0 vss cparasitic c=0.5f
 XW19 bn1 vss cparasitic c=1f
 XW20 bn2 vss cparasitic c=2f
 XW21 bn3 vss cparasitic c=4f
+XW22 sel0 vss cparasitic c=1f
+XW23 sel1 vss cparasitic c=1f
+XW24 sel2 vss cparasitic c=1f
+XW25 sel3 vss cparasitic c=1f
 .ends comparator

@@ -178,6 +178,11 @@ def test_flat_devices_maps_ports_and_inner_nets():
     ]
 
 
+def test_flat_devices_reads_a_subcircuit_written_into_the_deck():
+    devices = flat_devices("", CELLS + "\n" + DECK, ("bank_sampler",))
+    assert [name for name, _ in devices] == ["xsampler0.XMfirst", "xsampler0.XMsecond"]
+
+
 def test_flat_devices_refuses_missing_cell():
     with pytest.raises(MeasurementError):
         flat_devices(CELLS, DECK, ("bank_sampler", "cdac_array"))

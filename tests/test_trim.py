@@ -136,12 +136,26 @@ def test_threshold_outside_bracket(threshold):
     assert abs(found - threshold) <= 0.05 + 1e-9
 
 
-@pytest.mark.parametrize("threshold, most", [(0.52, 2), (0.71, 8), (-2.5, 8), (-2.9, 13)])
+@pytest.mark.parametrize("threshold, most", [(0.52, 2), (0.71, 8), (-2.5, 8), (-2.9, 9)])
 def test_threshold_check_of_a_prediction(threshold, most):
     part = threshold_part(threshold)
     found = find_threshold(part, 0.5, 0.05, 0.1, 60.0, stride=3.2)
     assert abs(found - threshold) <= 0.05 + 1e-9
     assert len(part.calls) <= most
+
+
+@pytest.mark.parametrize("threshold", [40.47, -39.23])
+def test_threshold_far_from_prediction_takes_few_decisions(threshold):
+    part = threshold_part(threshold)
+    found = find_threshold(part, 0.5, 0.05, 0.1, 60.0, stride=3.2)
+    assert abs(found - threshold) <= 0.05 + 1e-9
+    assert len(part.calls) <= 15
+
+
+@pytest.mark.parametrize("threshold", [58.93, -59.41])
+def test_threshold_just_inside_limit(threshold):
+    found = find_threshold(threshold_part(threshold), 0.0, 1.6, 0.1, 60.0, stride=3.2)
+    assert abs(found - threshold) <= 0.05 + 1e-9
 
 
 def test_threshold_beyond_limit_raises():

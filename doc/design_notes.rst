@@ -24,6 +24,15 @@ Trim bench too slow
 Latch state at fast_hot in the speed deck
    ``.nodeset`` did not hold the latch's initial state at fast_hot, and the decision-time measure found no edge. ``.ic`` sets it instead.
 
+Trim driver node above its well
+   A converter run at slow_cold showed the node between the two PMOS of each xn-side trim driver 0.235 V above its n-well on vref, because both devices were off and the rising kick lifted it through the gate overlap. Swapping the two devices alone still left the node floating, and gate leakage held it 95 mV above vref. Each trim bit now has a select inverter on vref, shared by both sides, followed by the kick device next to the plate. Every driver node stays within 32 mV of the rails at every corner and crossing (``signoff sim benches/crossings.toml trim_driver_levels``).
+
+Trim range on the final xp capacitance
+   The 8.7 fF trim unit was sized for 5.3 pF on each comparator input and gave 1.50 mV. With the compensation capacitors, the bank routes and the trim bank, xp carries about 5.8 pF, so the step is 1.353 to 1.369 mV and the range 20.3 mV, against twice the worst untrimmed offset (16.9 mV). The comparator benches now load xp and xn with that capacitance.
+
+Threshold search after a large miss
+   With the planted trim fault the offset after trim lay about 40 mV from its prediction, and the search bisected every 3.2 mV stride on its way out, which took 78 decisions and about 1 CPU-minute a run. The search now tries each new end first and doubles the stride, which takes 13 decisions and leaves the clean figures unchanged to the last digit.
+
 Sequencer and co-simulation
 ---------------------------
 
@@ -81,5 +90,43 @@ Timestep failure on the reference node
 Timestep failures at slow_cold
    The 100 fF did not cure the 1 MHz tone at slow_cold, which still stopped at 24.2 us. Runs of the same deck with 300 fF and 1 pF on vref, with gmin of 1e-11, with trapezoidal integration, with looser abstol and vntol, with a 1 ns largest step, and with 0.1 fF from every node to ground all stopped too, at 4 to 21 us, each a few ns after a clock edge. A run that saved every node showed vref steady to a few nV when it stopped, while 16 track buffers switched together and the bootstrap nodes of the samplers and the share switch sat up to 0.67 V below vss, with their junctions forward-biased (design review, finding 10). Only a capacitance of 1 fF from every node to ground (``cshunt``) let the run finish: 40.8 dB at slow_cold. The converter benches now set it. It also lands on the inner node of each MIM unit, which the DAC does not switch, so the gain of the converter benches rose by about 5 % (codes 10 to 507 in place of 22 to 495 for the same eight inputs at typical) and their line fit from 0.056 to 0.41 to 0.49 LSB. The tone run at slow_cold, started before this change, stopped at 91.6 us of its 208.6 us. The cause in the circuit, the bootstrap nodes that leave the rails, stays open with finding 10.
 
-Trim driver node above its well
-   The same run showed the node between the two PMOS of each xn-side trim driver in the comparator at 1.135 V at slow_cold, 0.235 V above its n-well on vref: with trim code 0 both devices are off, and the rising kick signal lifts the floating node through the gate overlap. It forward-biases a junction into the reference. The fix, the select device at vref and the kick device next to the plate, is not made yet and is listed in signoff/pending.
+Transmission-gate samplers
+--------------------------
+
+The bootstrapped samplers and share switches above were withdrawn: they put up to 2.2 V across thin oxide and drove nodes below vss. Every bank sampler is now a transmission-gate T-switch with inverter drivers on vdda, and the share and eq switches are transmission gates. The notes below come from that design.
+
+Injection of the inner gate
+   With the inner and outer gates opening together, the pedestal of a held bank was 2.4 to 3.4 % of the input plus about 0.6 LSB of curvature. The outer gates now open about 2 ns after the inner ones, through 20 kOhm of rhigh, so the middle node stays tied to the input while the inner gate opens: 1.3 % plus 0.22 LSB at typical. Dummy switches were rejected, because their channel charge returns when the top plate moves back to vcm during the conversion.
+
+Nodes beyond the rails with all banks at one edge
+   When all 16 banks opened at once, vinp went to 1.42 V and the middle nodes to -0.28 V at typical, because no tracking bank was left to absorb the outer gates' charge. The delayed outer gates fixed it. The worst excursion is now 0.04 to 0.07 V.
+
+Overlap tunnelling at fast_hot
+   The droop estimate took channel leakage alone and came out about three times low. Gate-to-drain overlap tunnelling, 5.2 pA/um for the NMOS and 10.5 pA/um for the PMOS with 1.1 V across it at fast_hot, does not fall with length. The inner gate's lengths were chosen again for the least width at its on-resistance (NMOS 0.3 um, PMOS 0.2 um). The droop still misses at fast_hot and is listed.
+
+Share switches leak after share
+   While share is closed, gate tunnelling of each share switch's NMOS (about 239 pA at fast_hot with its channel near vcm) flows into the shared array. With the bench holding xp and xn at full scale this is 0.76 LSB of the 1.03 LSB droop at fast_hot. Shorter or narrower share switches cut it but slow the charge sharing between banks, which must settle before the first decision. Open and listed.
+
+Sampler bench artefacts
+   Input steps of 0.9 V in 5 ns coupled through the 20 kOhm into the outer gates, so the bench's level changes take 40 ns. Separate operating points for each level took 7,500 of 12,400 Newton iterations, and a DC sweep halved the run. ``eq`` is an operator in ngspice expressions, so the bench names its net ``equalize``, and ``dc`` is a keyword of a source line, so no parameter may take that name.
+
+Hold-state operating point of the core
+   With every bank holding, the top plates hang on off switches alone, and dynamic gmin stepping, true gmin stepping and source stepping all failed, so every analysis fell back to a transient operating point. The core bench starts with every bank tracking, which converges at once, and measures each top plate's capacitance in the transient with a known charge, against sixteen reference units.
+
+Drawn core
+----------
+
+Bit 7b heavier than 7a
+   With bit 7a on the cluster corners and 7b inside, each bank's top-plate straps coupled 1.12 fF to bp7a but 1.94 fF to bp7b, about 1 % between the two halves. The straps now run along every row and column, and each half of bits 7 and 6 takes corners, edges and inner units in the cluster's proportions, so bits 7, 6 and 5 all see 0.47 fF a unit.
+
+Top plate beside the middle node and xp
+   Adjacent strip tracks coupled 2.85 fF to the T-switch's middle node and 2.7 fF to xp in each bank, and the middle node swings from the input to vcm after the hold, about -0.9 % of gain. The top plate now takes the track with only vss beside it: 1.38 fF to the middle node and 1.17 fF to xp.
+
+Shields between clusters
+   vss shields between clusters held bank-to-bank coupling to 0.007 fF but added about 2 fF to every top plate. Without them and with clusters 4.9 um apart, coupling is 0.51 fF (0.16 % of a bank, against 0.2 %), and the wiring part of p fell from 4.1 % to 3.3 %.
+
+Input coupled into the comparator node
+   Long vin and xp tracks one track apart gave 8.9 fF from vinp to xp, about 0.2 LSB as the input moves during a conversion. A second vss track between them brought it to 1.39 fF.
+
+Driver jumper shorted a top plate
+   A driver's Metal4 jumper sat under a top-plate landing and shorted a top plate to track_p, which LVS caught. Drivers now lead their device group, and the script refuses any jumper within 0.8 um of a landing.

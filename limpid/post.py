@@ -135,7 +135,9 @@ def core_notch(table, folder):
     for index, value in enumerate(held):
         print(f"frame {index}: xp - xn = {value * 1e3:+.3f} mV")
 
-    # sampled parasitic of each bank against sixteen reference units
+    # capacitance of each top plate beyond its sixteen units, against sixteen
+    # reference units; it counts the coupling to the bank's own bottom plates
+    # too, which switches with the DAC
     steps = []
     for index, node in enumerate(PROBED_NODES):
         start = PROBE_START + index * PROBE_SPACING
@@ -146,13 +148,13 @@ def core_notch(table, folder):
         raise MeasurementError("a probed top plate did not rise with its charge")
     caps = PROBE_CHARGE / steps
     banks, reference = caps[:32], caps[32]
-    parasitic = 100.0 * (banks / reference - 1.0)
-    for index, (capacitance, share_pct) in enumerate(zip(banks, parasitic)):
-        print(f"bank {index % 16}{'pn'[index // 16]}: {capacitance * 1e15:.2f} fF, p = {share_pct:.2f} %")
+    excess = 100.0 * (banks / reference - 1.0)
+    for index, (capacitance, share_pct) in enumerate(zip(banks, excess)):
+        print(f"bank {index % 16}{'pn'[index // 16]}: {capacitance * 1e15:.2f} fF, {share_pct:.2f} % over its units")
     spread = max(100.0 * np.ptp(side) / np.mean(side) for side in (banks[:16], banks[16:]))
     return {"rejection_db": tone_rejection_db(dc_inputs, held[:2], amplitude, held[2:],
                                               floor_lsb=CORE_FLOOR_V),
-            "parasitic_max_pct": float(np.max(parasitic)),
+            "top_plate_excess_max_pct": float(np.max(excess)),
             "bank_weight_spread_pct": float(spread)}
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came later, from the first sampler benches, and changed the sampler's topology. The last column names the bench or run that now covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
+The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
 
 .. list-table::
    :header-rows: 1
@@ -48,107 +48,296 @@ The architecture was reviewed before any circuit was drawn, from the specificati
      - The eq switch shorts xp to xn whenever share is open, and opens half a cycle before share closes.
      - convert bench, whose first conversion follows reset
    * - 8
-     - The transmission-gate sampler of the plan cannot meet both sampler budgets. At ss, -20 C and 1.08 V a gate of 1 um NMOS and 1 um PMOS has 110 kOhm at vcm, so R(vcm) of 10 kOhm needs about 11 um per device. At ff, 85 C and 1.08 V such a device leaks about 240 pA/um when off, against about 25 pA per side for the droop budget. Found on the first sampler benches (single-device DC runs), after the plan was fixed.
+     - At ss, -20 C and 1.08 V a transmission gate of 1 um devices has 110 kOhm at vcm, and at ff, 85 C and 1.08 V an off device leaks about 240 pA/um, so no single gate meets both sampler budgets. Found on the first sampler benches (single-device DC runs), after the plan was fixed.
      - serious
-     - Each side of a bank is a bootstrapped NMOS T-switch. The gate rides 0.88 vdda above the input while the bank tracks, which gives R(vcm) of 6.9 kOhm at slow_cold. While the bank holds, only a 0.3 um inner device touches the held node, and the node between the two devices is driven to about a fifth of vdda. The share switches are bootstrapped NMOS too. This departs from the transmission-gate samplers that the specification names, so it stays listed in signoff/pending.
-     - sampler bench at slow_cold (R at five levels) and at ff, 85 C, 1.08 V (droop)
+     - Bootstrapped NMOS T-switches were used first, and withdrawn after findings 9 to 14. The samplers are transmission-gate T-switches again, with the gate on the held node at the length of least leakage for its on-resistance, and the ff, 85 C, 1.08 V crossing is recorded and listed rather than designed for.
+     - sampler bench at every locked corner and at the crossings (Results below)
+   * - 9
+     - Sixteen bootstrapped samplers of 39 MOS each cost about 11 CPU-minutes for eight conversions at typical, past the 4 CPU-minutes of a converter run.
+     - serious
+     - The transmission-gate sampler has 14 MOS. A converter run of eight 4-tap conversions fell from 23.8 to about 6.5 CPU-minutes (schematic), still past the ceiling, and listed.
+     - CPU time of every bench in the README
+   * - 10
+     - The bootstrap nodes put 1.9 to 2.2 V across thin oxide at fast_hot and went 0.67 V below vss at slow_cold.
+     - serious
+     - Closed with the bootstrapped circuits. The sampler bench prints the largest voltage across any two terminals of any MOS and the largest excursion beyond the rails. Excursion is 0.04 to 0.07 V everywhere; the largest MOS voltage is 1.363 V at fast_hot, 43 mV over vdda, from Miller overshoot at the sampler's inverters, and is listed.
+     - sampler bench (sampler_mos_voltage, sampler_rail_excursion)
+   * - 11
+     - An uncharged bootstrap capacitor at power-up cannot turn its switch on.
+     - serious
+     - Closed with the bootstrapped circuits: a transmission gate needs no stored charge.
+     - convert bench, whose first conversion follows reset
+   * - 12
+     - When all 16 banks open at one edge, the input pins dip as the switches' charge returns through the source.
+     - minor
+     - The outer gates of the T-switch open about 2 ns after the inner ones, through 20 kOhm of rhigh, so the middle node stays tied to the input while the inner gate opens. With all banks at one edge no node leaves the rails by more than 0.07 V. The pedestal of all banks at full scale is 2.45 LSB at typical and up to 4.6 LSB at fast_hot, 0.9 to 1.5 % of the input, which acts as gain.
+     - sampler bench (all banks at one edge)
+   * - 13
+     - The droop margin at ff, 85 C, 1.08 V lay inside the spread that mismatch gives.
+     - minor
+     - The sampler bench runs with 4 mismatch samples at every locked corner. The crossing is recorded and listed.
+     - sampler bench, sampler_droop row
 
-Review of the sampler change
-----------------------------
-
-Because finding 8 changed the architecture, the new sampler and share switches were reviewed again by a review that had only the specification, the plan and the two netlists. It worked the cases below with single ngspice runs of the schematic netlists and no mismatch.
+Second review and later cases
+-----------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 8 28 24
+   :widths: 4 30 8 30 28
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 9
-     - Sixteen samplers of 39 MOS each cost about 11 CPU-minutes for eight conversions at typical, which is past the 4 CPU-minutes of a whole converter run.
+   * - 14
+     - A single transmission gate at L = 0.3 um needs 2.5 um devices for 10 kOhm, which leak about 30 pA each at fast_hot into the held node, 0.41 LSB of droop in the 12-tap modes against 0.25.
      - serious
-     - None yet, and open. A whole converter run measured 19 to 35 CPU-minutes (README, bench table), and the samplers hold most of the devices. Fewer devices a sampler is the next design pass; the miss stays in signoff/pending.
-     - CPU time of every bench in the README
-   * - 10
-     - With the input at the top of the range at fast_hot, the long-channel delay inverter kicks its own output to -0.81 V and +2.09 V, so several devices see 1.9 to 2.2 V across gate or drain. The gate pull-down cascode sees 1.69 V, and the inner switch sees 1.70 V of Vgs at the start of tracking. The share bootstrap has the same faults.
+     - A T-switch: a wide outer gate leaks only into the middle node, which a clamp holds at vcm, and the inner gate takes the length of least leakage for its on-resistance. Overlap tunnelling at fast_hot (5 pA/um NMOS, 10 pA/um PMOS) does not fall with length, so the inner gate is NMOS 1.8 um at 0.3 um and PMOS 4 um at 0.2 um. The droop still misses at fast_hot (1.03 LSB, of which 0.76 after share from the share switches' gate tunnelling while the bench holds xp and xn at full scale), and is listed.
+     - sampler bench with 4 mismatch samples at every locked corner (sampler_droop)
+   * - 15
+     - A model that applies 1 + p, or assumes perfect compensation, differs from transistors by 3 to 11 codes near full scale.
      - serious
-     - None yet, and open. The stress is listed in signoff/pending until the bootstrap and its delay inverter are redesigned so that no thin-oxide device sees more than vdda.
-     - no bench yet: the stress was found by the review's single runs, reading node voltages at fast_hot; a stress bench comes with the redesign
-   * - 11
-     - A bootstrap capacitor that is uncharged at power-up cannot turn the switch on if the bank tracks from reset, and a bank that tracks for tens of microseconds loses its boost.
+     - The model takes the compensation capacitors with the unit weights, or the converter's measured gain. Not built yet.
+     - model_agreement (listed until the model is built)
+   * - 16
+     - The CPU tally left out the drawn core's row and its extraction.
      - serious
-     - The sequencer's reset and idle state holds every bank (no track bit set), so each bootstrap capacitor charges before the first cycle 0.
-     - convert bench, whose first conversion follows reset
-   * - 12
-     - In no-filter mode all 16 banks open at one edge, and the input pins dip by 0.23 to 0.35 V as the bootstrap capacitors discharge through the source, so the differential sample errs by up to 0.82 LSB at full scale at ff, 85 C, 1.08 V (mostly gain).
+     - The tally counts core_notch and the extraction. The whole CI run must stay at or under about 200 CPU-minutes, which holds only with converter runs at their 4 CPU-minute ceiling.
+     - CPU times in the README
+   * - 17
+     - With +1.5 % gain and the zero code 3 codes high, inputs from 0.873 to 0.88 V clip.
+     - serious
+     - The design target is +/-1 % and +/-2 codes. The convert bench's post-processing refuses codes that do not rise, a slope off by more than 2 % and a zero code more than 3 codes from mid-scale.
+     - convert bench; converter_gain and converter_zero_code rows at every corner (fir_notch); +/-0.88 V converted outside CI
+   * - 18
+     - Compensation capacitors and the trim bank bring xp to about 5.8 pF, so a 9 fF trim unit gives 1.40 mV and only +/-21 mV of range.
      - minor
-     - None yet, and open. The sampler bench measures one bank, so the all-bank edge is not measured by any bench; listed in signoff/pending. The convert bench fits its own line, so a gain error of this kind does not show in its figure.
-     - sampler bench (injection with all banks at one edge)
-   * - 13
-     - The droop margin at ff, 85 C, 1.08 V (0.218 against 0.25 LSB) lies inside the spread that mismatch of the inner switch gives.
+     - The trim unit is sized on the final xp capacitance, with a range of at least twice the worst untrimmed offset of 30 samples.
+     - offset_after_trim at every corner, 30 samples
+   * - 19
+     - Tap delays fall linearly with tap index, so a 6 ns spread costs 3 dB more than the plan stated (41 dB at 1 MHz), and 60 fF units would spread them to 12 ns (35 dB).
      - minor
-     - None yet, and open. The sampler bench runs with no mismatch samples; listed in signoff/pending.
-     - sampler bench with mismatch samples at the crossing
+     - Units stay at 20 fF (at most 30 fF) with the 1 kOhm source, and the margin is stated as 41 dB.
+     - fir_rejection_transistors, core_rejection_4tap, sampler_tap_spread
+   * - 20
+     - converts_every_mode fits a line through its own eight codes, so a converter stuck at 255, one with a reversed slope, or one with a gain of 0.75 (a 4-bank tap not sampled in filter B) passes at 0 LSB. Modes 0, 2 and 3 have no other row on transistors.
+     - serious
+     - The convert bench's post-processing refuses codes that do not rise with the input, a slope more than 2 % off one code per 3.516 mV, and a code at zero input more than 3 codes from mid-scale (255.5). It prints the gain error and the zero code as figures.
+     - pytest cases of the stuck, reversed and 0.75-gain converter, each refused; convert bench in every mode
+   * - 21
+     - The sampled top-plate parasitic raises the gain by 1 + p, so inputs inside the 1.8 Vpp full scale clip (p = 5 % puts the end of the range at 0.854 V), and no row measured gain.
+     - serious
+     - Compensation capacitors of a share of each large bit's capacitance on xp and xn, driven with that bit. Rows converter_gain (+/-1 %) and converter_zero_code (+/-2 codes) at every corner, from fir_notch's two DC inputs.
+     - converter_gain, converter_zero_code; core_notch prints p of each bank
+   * - 22
+     - At 250 kS/s a 1 MHz tone has the same phase in every conversion, so the model's record is one constant code. A spectrum that drops DC reports unlimited rejection, and one phase at a zero crossing hides a tap that weighs 20 % too little.
+     - serious
+     - The model's rejection rows take the figure of fir_notch: the exact tone at four phases 90 degrees apart, the zero-input code removed, the fitted amplitude against the passband gain. The model is not built yet, and the rule stands in its pending rows.
+     - rejection_4tap_1mhz, rejection_filter_b and rejection_filter_a on the model (listed until the model is built)
 
 Results of the covering runs
 ----------------------------
 
-The figures below come from the schematic (every block as transistors with estimated wire loads) with no mismatch. The sampler bench was run as ``signoff sim signoff/limpid_sar.toml sampler --corner CORNER --samples 0``, with ``--at vdd=1.08 --at vcm=0.54`` added at fast_hot for the crossing.
+Sampler
+^^^^^^^
+
+Every figure below is from the schematic sampler bench: 16 bank samplers and the array as transistors, with their track inputs from sg13g2_buf_1 cells and the input through 1 kOhm per side. The locked corners were run as ``signoff sim signoff/limpid_sar.toml sampler --corner CORNER``, fast_hot with ``--samples 4``. The crossings were run with ``--corner slow_cold --at temp=85`` (ss, 85 C, 1.08 V), ``--corner fast_hot --at temp=-20`` (ff, -20 C, 1.32 V) and ``--corner fast_hot --at vdd=1.08 --at vcm=0.54`` (ff, 85 C, 1.08 V), and the passives against the transistors as ``signoff sim benches/crossings.toml sampler --corner slow_bcs,fast_wcs``. Injection is the peak-to-peak departure of one bank's differential pedestal from its straight line over five levels. The all-bank pedestal is that of all 16 banks opening at one edge at full scale.
 
 .. list-table::
    :header-rows: 1
 
+   * - Run
+     - Largest R (kOhm)
+     - Tap spread (ns)
+     - Injection (LSB)
+     - All banks (LSB)
+     - Droop (LSB)
+     - Largest MOS voltage (V)
+     - Beyond the rails (V)
    * - Budget
-     - Limit
-     - typical
-     - slow_cold
-     - fast_hot
-     - ff, 85 C, 1.08 V
-   * - Droop, differential, longest 12-tap hold (LSB)
-     - 0.25
-     - 0.0071
-     - 0.0033
-     - 0.051
-     - 0.218
-   * - Injection, differential, spread over the input range (LSB)
-     - 0.25
-     - 0.129
-     - 0.141
-     - 0.095
-     - 0.104
-   * - Sampler R at vcm (kOhm)
      - 10 at slow_cold
-     - 4.54
-     - 6.88
-     - 4.00
-     - 5.54
-   * - Sampler R from -450 to +450 mV (kOhm)
-     -
-     - 3.77 to 5.41
-     - 5.23 to 8.93
-     - 3.43 to 4.75
-     - 4.44 to 7.15
-   * - Tap delays in 4-tap mode, taps 0 to 3 (ns)
-     -
-     - 7.46, 5.95, 4.40, 2.72
-     - 9.10, 7.38, 5.66, 3.90
-     - 6.60, 5.25, 3.83, 2.19
-     - 7.06, 5.71, 4.32, 2.79
-   * - Spread of tap delays (ns)
      - 6
-     - 4.74
-     - 5.20
-     - 4.42
-     - 4.26
+     - 0.25
+     -
+     - 0.25
+     - 1.32
+     - 0.1
+   * - typical
+     - 2.43
+     - 5.32
+     - 0.215
+     - 2.45
+     - 0.104
+     - 1.242
+     - 0.042
+   * - slow_cold
+     - 8.72 (8.30 to 8.97 over 4 samples)
+     - 5.36
+     - 0.229
+     - 1.41
+     - 0.013
+     - 1.13
+     - 0.055
+   * - fast_hot, 4 samples
+     - 1.39
+     - 5.06
+     - 0.49 to 0.56
+     - 3.8 to 4.6
+     - 1.03 to 1.06
+     - 1.363
+     - 0.043
+   * - ss, 85 C, 1.08 V
+     - 5.05
+     - 5.51
+     - 0.026
+     - 1.80
+     - 0.251
+     - 1.124
+     - 0.044
+   * - ff, -20 C, 1.32 V
+     - 1.34
+     - 5.08
+     - 0.524
+     - 3.36
+     - 0.381
+     - 1.367
+     - 0.047
+   * - ff, 85 C, 1.08 V
+     - 2.23
+     - 4.97
+     - 0.389
+     - 3.26
+     - 4.88
+     - 1.142
+     - 0.062
+   * - ss with bcs passives
+     - 8.72
+     - 4.59
+     - 0.280
+     - 1.54
+     - 0.016
+     - 1.152
+     - 0.072
+   * - ff with wcs passives
+     - 1.39
+     - 5.83
+     - 0.403
+     - 3.20
+     - 0.853
+     - 1.361
+     - 0.041
 
-The droop is read under a full-scale square input with share closing at cycle 12.5, and xp and xn are left at full scale for the whole hold, so the figure is pessimistic. The margin at the crossing (0.218 against 0.25 LSB) is thin.
+The droop holds a bank at full scale before share and keeps xp and xn at full scale after it, where a conversion would bring them to vcm within a few decisions, so the figure after share is pessimistic. At fast_hot 0.27 LSB comes before share and 0.76 LSB after it, mostly from gate tunnelling of the closed share switches. The droop at ff, 85 C, 1.08 V (4.88 LSB) was expected to miss and is recorded, not designed for. The misses at the locked corners stand in signoff/pending: sampler_droop, sampler_injection and sampler_mos_voltage. The all-bank pedestal is 0.9 to 1.5 % of the input, so it acts mostly as gain, which the compensation capacitors and the converter_gain row take up.
 
-The tone of finding 3
----------------------
+Comparator
+^^^^^^^^^^
 
-A -1 dBFS tone near F_S/2 in no-filter mode was converted once on transistors at slow_cold, outside CI, with the converter benches' ``cshunt``: 32 conversions holding 15 cycles (144.2 kHz at 307.7 kS/s), run as ``signoff sim signoff/limpid_sar.toml tone --corner slow_cold --at records=32 --at cycles=15`` (86.2 CPU-minutes). The deck's post-processing expects its own record of 64 conversions and refused this one, so the 32 codes were read from the run's tone.txt with ``limpid.post.converted`` and ``limpid.measure.tone_spectrum``: SNDR 57.1 dB and third harmonic -67.4 dBc, against the budget of -60 dBc of finding 3. The codes span 8 to 503, so nothing clipped. Thirty-two points give a coarse SNDR (15 noise bins), and the gain of these benches is raised by ``cshunt`` (README, Results).
+From the schematic comparator with xp and xn loaded by 5.8 pF (the units, the compensation capacitors and the routes). The locked corners ran ``signoff sim signoff/limpid_sar.toml comparator_trim --corner CORNER --samples 30``; the crossings ran comparator_speed and comparator_trim with 4 samples, with the same ``--at`` options as the sampler and ``benches/crossings.toml`` for the passives.
 
-The deck's own record of 64 conversions with 31 cycles was run first, as ``signoff sim signoff/limpid_sar.toml tone --corner slow_cold``, before the converter benches set ``cshunt``; it stopped with a timestep failure at 91.6 us of its 208.6 us (Design notes, timestep failures at slow_cold), and was not run again.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Decision, 0.1 LSB (ns)
+     - Offset before trim (mV)
+     - Offset after trim (mV)
+     - Trim step (mV)
+   * - Budget
+     - 60 at slow_cold
+     -
+     - within +/-3
+     - 1.5
+   * - typical, 30 samples
+     - 1.744
+     - -7.93 to +4.42
+     - -1.23 to +1.23
+     - 1.357 to 1.363
+   * - slow_cold, 30 samples
+     - 2.630
+     - -7.60 to +4.20
+     - -1.23 to +1.03
+     - 1.353 to 1.358
+   * - fast_hot, 30 samples
+     - 1.496
+     - -8.46 to +4.84
+     - -1.93 to +1.63
+     - 1.363 to 1.369
+   * - ss, 85 C, 1.08 V
+     - 2.935
+     - -7.90 to +1.23
+     - -1.23 to +1.23
+     - 1.355 to 1.357
+   * - ff, -20 C, 1.32 V
+     - 1.127
+     - -7.96 to +1.33
+     - -1.23 to +1.33
+     - 1.365 to 1.367
+   * - ff, 85 C, 1.08 V
+     - 1.905
+     - -8.36 to +1.43
+     - -1.83 to +1.43
+     - 1.365 to 1.367
+   * - ss with bcs passives
+     - 2.568
+     - -7.66 to +1.03
+     - -0.83 to +1.03
+     - 1.365 to 1.367
+   * - ff with wcs passives
+     - 1.540
+     - -8.40 to +1.53
+     - -1.83 to +1.53
+     - 1.355 to 1.357
+
+The range of 15 steps is at least 20.3 mV, against twice the worst untrimmed offset (16.9 mV). No budget is missed at any crossing.
+
+Drawn core
+^^^^^^^^^^
+
+From the extracted core (``signoff run signoff/cdac_core.toml``, and ``signoff sim signoff/cdac_core.toml core_notch`` with the crossing options above and no mismatch; the passives against the transistors as ``signoff sim benches/crossings.toml core_notch --corner slow_bcs,fast_wcs``). The rejection is that of a full-scale 1 MHz tone at four phases in 4-tap mode, read as the differential top-plate voltage after share. The excess is each top plate's capacitance beyond its 16 units, against 16 reference units at the same corner. It counts the route's coupling to the bank's own bottom plates (about 7 fF, which switches with the DAC), so the sampled parasitic that does not switch is about 2 points lower: 4.6 to 4.9 % at typical, from a separate extraction of the same layout (``signoff extract``, then a ramp on each top plate with its own bottom-plate coupling taken out).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Rejection (dB)
+     - Largest excess over 16 units (%)
+     - Spread of bank capacitance (%)
+   * - Budget
+     - 30
+     - 5 for the part that does not switch
+     - 0.5
+   * - typical, 4 samples
+     - 42.56 to 42.68
+     - 7.24 to 7.47
+     - 0.29 to 0.48
+   * - slow_cold, 4 samples
+     - 42.37 to 42.60
+     - 6.64 to 6.86
+     - 0.28 to 0.48
+   * - fast_hot, 4 samples
+     - 43.30 to 43.42
+     - 7.97 to 8.21
+     - 0.30 to 0.49
+   * - ss, 85 C, 1.08 V
+     - 41.85
+     - 6.68
+     - 0.19
+   * - ff, -20 C, 1.32 V
+     - 43.48
+     - 7.98
+     - 0.19
+   * - ff, 85 C, 1.08 V
+     - 43.24
+     - 8.04
+     - 0.19
+   * - ss with bcs passives
+     - 44.12
+     - 8.09
+     - 0.21
+   * - ff with wcs passives
+     - 41.77
+     - 6.58
+     - 0.16
+
+The drawn core measures 234.76 by 160.44 um (0.0377 mm2, against 0.04 mm2), with zero DRC errors in the kit's deck and an LVS match. The worst bank-to-bank top-plate coupling is 0.51 fF, 0.16 % of a bank (against 0.2 %).

@@ -21,7 +21,7 @@ SWITCH_LENGTH = 0.2
 # bit gets that share of its own capacitance on xp and xn, driven with it, so
 # that the DAC's steps grow as much as the sampled charge does. Smaller bits
 # are left out, which leaves under 0.1 % of gain error.
-COMPENSATION = 0.05
+COMPENSATION = 0.045
 SMALLEST_COMPENSATION_FF = 3.0
 
 # Bits 7 to 1 are split into halves a and b; bit 0 and the dummy are single units.
@@ -150,9 +150,13 @@ def share_switches():
 
 
 def mim_side_um(capacitance_ff):
-    """Return the side of a square cap_cmim of the given capacitance."""
+    """Return the side of a square cap_cmim of the given capacitance.
+
+    Sides are rounded to 10 nm, so that the drawn capacitor's centre stays on
+    the 5 nm grid.
+    """
     side = (-MIM_FRINGE + math.sqrt(MIM_FRINGE ** 2 + 4 * MIM_AREA * capacitance_ff)) / (2 * MIM_AREA)
-    return round(side / 0.005) * 0.005
+    return round(side / 0.01) * 0.01
 
 
 def unit_count(net):

@@ -43,6 +43,13 @@ Vddd vddd 0 {{vdd}}
 Vref vref_source 0 {{vref}}
 Rref vref_source vref 50
 
+Xwire_vref vref 0 cparasitic c=100f
+
+* Tighten the charge tolerance from 1e-14, because a part at fast_hot with its
+* whole trim bank on and 22 mV at the input stopped at the clock edge with a
+* timestep failure on vref.
+.option chgtol=1e-16
+
 * differential input through 1 kOhm
 Vinp inp_source 0 {{vcm}}
 Vinn inn_source 0 {{vcm}}

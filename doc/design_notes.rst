@@ -33,6 +33,9 @@ Trim range on the final xp capacitance
 Threshold search after a large miss
    With the planted trim fault the offset after trim lay about 40 mV from its prediction, and the search bisected every 3.2 mV stride on its way out, which took 78 decisions and about 1 CPU-minute a run. The search now tries each new end first and doubles the stride, which takes 13 decisions and leaves the clean figures unchanged to the last digit.
 
+Timestep failure in the trim bench with the whole trim bank on
+   Under the planted trim fault, one of the 90 runs at fast_hot (22 mV at the input, all 15 units kicked) stopped at the comparator's clock edge with "timestep too small" on vref, and a fault whose run stops is not counted as caught. The same deck passed with a 10 ns largest step and failed with 2 ns and 50 ns, so the step size was not the cause. The bench's reference had only junctions behind its 50 Ohm, and now carries the 100 fF route that it has in the converter, which alone did not cure it. A tighter charge tolerance (chgtol 1e-16 in place of 1e-14) did, as did a tighter abstol. A trim run now costs about 0.24 CPU-minutes in place of 0.15.
+
 Sequencer and co-simulation
 ---------------------------
 
@@ -88,7 +91,7 @@ Timestep failure on the reference node
    Filter A at typical and the 1 MHz tone at slow_cold both stopped with "timestep too small, trouble with node vref" at the edge where the tracking banks switch. The reference node had no capacitance but junctions, behind the bench's 50 Ohm. The top level now carries the estimated wire load of the reference route (100 fF), after which filter A at typical passed with unchanged codes.
 
 Timestep failures at slow_cold
-   The 100 fF did not cure the 1 MHz tone at slow_cold, which still stopped at 24.2 us. Runs of the same deck with 300 fF and 1 pF on vref, with gmin of 1e-11, with trapezoidal integration, with looser abstol and vntol, with a 1 ns largest step, and with 0.1 fF from every node to ground all stopped too, at 4 to 21 us, each a few ns after a clock edge. A run that saved every node showed vref steady to a few nV when it stopped, while 16 track buffers switched together and the bootstrap nodes of the samplers and the share switch sat up to 0.67 V below vss, with their junctions forward-biased (design review, finding 10). Only a capacitance of 1 fF from every node to ground (``cshunt``) let the run finish: 40.8 dB at slow_cold. The converter benches now set it. It also lands on the inner node of each MIM unit, which the DAC does not switch, so the gain of the converter benches rose by about 5 % (codes 10 to 507 in place of 22 to 495 for the same eight inputs at typical) and their line fit from 0.056 to 0.41 to 0.49 LSB. The tone run at slow_cold, started before this change, stopped at 91.6 us of its 208.6 us. The cause in the circuit, the bootstrap nodes that leave the rails, stays open with finding 10.
+   The 100 fF did not cure the 1 MHz tone at slow_cold, which still stopped at 24.2 us. Runs of the same deck with 300 fF and 1 pF on vref, with gmin of 1e-11, with trapezoidal integration, with looser abstol and vntol, with a 1 ns largest step, and with 0.1 fF from every node to ground all stopped too, at 4 to 21 us, each a few ns after a clock edge. A run that saved every node showed vref steady to a few nV when it stopped, while 16 track buffers switched together and the bootstrap nodes of the samplers and the share switch sat up to 0.67 V below vss, with their junctions forward-biased (design review, finding 10). Only a capacitance of 1 fF from every node to ground (``cshunt``) let the run finish: 40.8 dB at slow_cold. The converter benches now set it. It also lands on the inner node of each MIM unit, which the DAC does not switch, so the gain of the converter benches rose by about 5 % (codes 10 to 507 in place of 22 to 495 for the same eight inputs at typical) and their line fit from 0.056 to 0.41 to 0.49 LSB. The tone run at slow_cold, started before this change, stopped at 91.6 us of its 208.6 us. The cause in the circuit was the bootstrap nodes that left the rails (design review, finding 10). With the transmission-gate samplers no bench sets ``cshunt``, and the converter benches finish at every corner on the extracted core.
 
 Transmission-gate samplers
 --------------------------
@@ -105,7 +108,7 @@ Overlap tunnelling at fast_hot
    The droop estimate took channel leakage alone and came out about three times low. Gate-to-drain overlap tunnelling, 5.2 pA/um for the NMOS and 10.5 pA/um for the PMOS with 1.1 V across it at fast_hot, does not fall with length. The inner gate's lengths were chosen again for the least width at its on-resistance (NMOS 0.3 um, PMOS 0.2 um). The droop still misses at fast_hot and is listed.
 
 Share switches leak after share
-   While share is closed, gate tunnelling of each share switch's NMOS (about 239 pA at fast_hot with its channel near vcm) flows into the shared array. With the bench holding xp and xn at full scale this is 0.76 LSB of the 1.03 LSB droop at fast_hot. Shorter or narrower share switches cut it but slow the charge sharing between banks, which must settle before the first decision. Open and listed.
+   While share is closed, gate tunnelling of each share switch's NMOS (about 239 pA at fast_hot with its channel near vcm) flows into the shared array. With the bench holding xp and xn at full scale this is about three quarters of the 1.12 LSB droop at fast_hot. Shorter or narrower share switches cut it but slow the charge sharing between banks, which must settle before the first decision. Open and listed.
 
 Sampler bench artefacts
    Input steps of 0.9 V in 5 ns coupled through the 20 kOhm into the outer gates, so the bench's level changes take 40 ns. Separate operating points for each level took 7,500 of 12,400 Newton iterations, and a DC sweep halved the run. ``eq`` is an operator in ngspice expressions, so the bench names its net ``equalize``, and ``dc`` is a keyword of a source line, so no parameter may take that name.

@@ -60,7 +60,7 @@ The architecture was reviewed before any circuit was drawn, from the specificati
    * - 10
      - The bootstrap nodes put 1.9 to 2.2 V across thin oxide at fast_hot and went 0.67 V below vss at slow_cold.
      - serious
-     - Closed with the bootstrapped circuits. The sampler bench prints the largest voltage across any two terminals of any MOS and the largest excursion beyond the rails. Excursion is 0.04 to 0.07 V everywhere; the largest MOS voltage is 1.363 V at fast_hot, 43 mV over vdda, from Miller overshoot at the sampler's inverters, and is listed.
+     - Closed with the bootstrapped circuits. The sampler bench prints the largest voltage across any two terminals of any MOS and the largest excursion beyond the rails. Excursion is 0.04 to 0.07 V everywhere; the largest MOS voltage is 1.368 V at fast_hot, 48 mV over vdda, from Miller overshoot at the sampler's inverters, and is listed.
      - sampler bench (sampler_mos_voltage, sampler_rail_excursion)
    * - 11
      - An uncharged bootstrap capacitor at power-up cannot turn its switch on.
@@ -93,7 +93,7 @@ Second review and later cases
    * - 14
      - A single transmission gate at L = 0.3 um needs 2.5 um devices for 10 kOhm, which leak about 30 pA each at fast_hot into the held node, 0.41 LSB of droop in the 12-tap modes against 0.25.
      - serious
-     - A T-switch: a wide outer gate leaks only into the middle node, which a clamp holds at vcm, and the inner gate takes the length of least leakage for its on-resistance. Overlap tunnelling at fast_hot (5 pA/um NMOS, 10 pA/um PMOS) does not fall with length, so the inner gate is NMOS 1.8 um at 0.3 um and PMOS 4 um at 0.2 um. The droop still misses at fast_hot (1.03 LSB, of which 0.76 after share from the share switches' gate tunnelling while the bench holds xp and xn at full scale), and is listed.
+     - A T-switch: a wide outer gate leaks only into the middle node, which a clamp holds at vcm, and the inner gate takes the length of least leakage for its on-resistance. Overlap tunnelling at fast_hot (5 pA/um NMOS, 10 pA/um PMOS) does not fall with length, so the inner gate is NMOS 1.8 um at 0.3 um and PMOS 4 um at 0.2 um. The droop still misses at fast_hot (1.12 LSB, about three quarters of it after share from the share switches' gate tunnelling while the bench holds xp and xn at full scale), and is listed.
      - sampler bench with 4 mismatch samples at every locked corner (sampler_droop)
    * - 15
      - A model that applies 1 + p, or assumes perfect compensation, differs from transistors by 3 to 11 codes near full scale.
@@ -228,7 +228,7 @@ Every figure below is from the schematic sampler bench: 16 bank samplers and the
      - 1.361
      - 0.041
 
-The droop holds a bank at full scale before share and keeps xp and xn at full scale after it, where a conversion would bring them to vcm within a few decisions, so the figure after share is pessimistic. At fast_hot 0.27 LSB comes before share and 0.76 LSB after it, mostly from gate tunnelling of the closed share switches. The droop at ff, 85 C, 1.08 V (4.88 LSB) was expected to miss and is recorded, not designed for. The misses at the locked corners stand in signoff/pending: sampler_droop, sampler_injection and sampler_mos_voltage. The all-bank pedestal is 0.9 to 1.5 % of the input, so it acts mostly as gain, which the compensation capacitors and the converter_gain row take up.
+These runs were made while the compensation capacitors were still 5 % of each large bit. CI's run of the locked corners on the final array gives a droop of 0.111, 0.014 and 1.114 to 1.122 LSB, an injection of 0.219, 0.246 and 0.503 LSB, and a largest MOS voltage of 1.247, 1.139 and 1.368 V at typical, slow_cold and fast_hot (README, Results). The droop holds a bank at full scale before share and keeps xp and xn at full scale after it, where a conversion would bring them to vcm within a few decisions, so the figure after share is pessimistic. At fast_hot 0.27 LSB comes before share and 0.76 LSB after it, mostly from gate tunnelling of the closed share switches. The droop at ff, 85 C, 1.08 V (4.88 LSB) was expected to miss and is recorded, not designed for. The misses at the locked corners stand in signoff/pending: sampler_droop, sampler_injection and sampler_mos_voltage. The all-bank pedestal is 0.9 to 1.5 % of the input, so it acts mostly as gain, which the compensation capacitors and the converter_gain row take up.
 
 Comparator
 ^^^^^^^^^^
@@ -341,3 +341,54 @@ From the extracted core (``signoff run signoff/cdac_core.toml``, and ``signoff s
      - 0.16
 
 The drawn core measures 234.76 by 160.44 um (0.0377 mm2, against 0.04 mm2), with zero DRC errors in the kit's deck and an LVS match. The worst bank-to-bank top-plate coupling is 0.51 fF, 0.16 % of a bank (against 0.2 %).
+
+Converter
+^^^^^^^^^
+
+From the converter with the sequencer through d_cosim and the drawn core as extracted, run outside CI once each: every mode at slow_cold and fast_hot as ``signoff sim signoff/limpid_sar.toml convert --corner slow_cold,fast_hot --at mode=0,1,2,3``, and the first and last of the eight levels moved to -0.88 and +0.88 V in 4-tap mode as ``signoff sim signoff/limpid_sar.toml convert --corner typical,slow_cold,fast_hot --at mode=1 --at level1=-0.88 --at level8=0.88``. The figures at typical in every mode come from CI's own run (README, Results). The eight DC inputs give the same codes in modes 1, 2 and 3, as they should, because a DC input is the same at every tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes of the eight inputs
+     - Line fit (LSB)
+     - Gain error (%)
+     - Code at zero input
+   * - slow_cold, mode 0
+     - 33 101 169 234 293 361 425 485
+     - 0.620
+     - -0.77
+     - 256.3
+   * - slow_cold, modes 1, 2 and 3
+     - 32 100 168 233 293 361 426 485
+     - 0.376
+     - -0.39
+     - 255.9
+   * - fast_hot, mode 0
+     - 31 99 168 233 293 362 428 488
+     - 0.466
+     - +0.45
+     - 256.3
+   * - fast_hot, modes 1, 2 and 3
+     - 30 98 167 233 293 362 428 488
+     - 0.413
+     - +0.73
+     - 255.9
+   * - typical, +/-0.88 V
+     - 6 99 168 233 293 361 427 506
+     - 0.528
+     - -0.02
+     - 255.9
+   * - slow_cold, +/-0.88 V
+     - 7 100 168 233 293 361 426 505
+     - 0.305
+     - -0.44
+     - 256.0
+   * - fast_hot, +/-0.88 V
+     - 4 98 167 233 293 362 428 508
+     - 0.290
+     - +0.74
+     - 255.9
+
+The eight inputs are -0.79, -0.55, -0.31, -0.08, +0.13, +0.37, +0.60 and +0.81 V (or -0.88 and +0.88 V at the ends). No code at +/-0.88 V reaches 0 or 511, and the gain stays within +/-1 % in every mode at every corner with the compensation at 4.5 % of each large bit. The runs at slow_cold found their operating point directly; those at typical and fast_hot needed ngspice's transient fallback, which signoff/pending lists.

@@ -1,4 +1,4 @@
-"""Core bench post-processing tests"""
+"""Bench post-processing tests"""
 
 import math
 
@@ -12,6 +12,9 @@ STEP = 1e-9
 FRAME = 2e-6
 FIRST = 1e-6
 HELD = [0.42, -0.42, 0.006, 0.004, -0.006, -0.004]
+
+
+# core bench
 
 
 def core_table(excess_pct=5.0, bank_steps=None):
@@ -75,3 +78,24 @@ def test_core_notch_refuses_a_short_run(tmp_path, monkeypatch):
     keep = table["time"] < FIRST + 5 * FRAME
     with pytest.raises(MeasurementError):
         post.core_notch({name: wave[keep] for name, wave in table.items()}, tmp_path)
+
+
+# tone record setup
+
+def test_record_setup_reads_length_and_cycles(tmp_path):
+    (tmp_path / "tone_record.txt").write_text("64 31\n")
+    assert post.record_setup(tmp_path) == (64, 31)
+    (tmp_path / "tone_record.txt").write_text("32 15\n")
+    assert post.record_setup(tmp_path) == (32, 15)
+
+
+@pytest.mark.parametrize("body", ["", "64\n", "64 x\n", "64 31 7\n"])
+def test_record_setup_refuses_garbled(tmp_path, body):
+    (tmp_path / "tone_record.txt").write_text(body)
+    with pytest.raises(MeasurementError):
+        post.record_setup(tmp_path)
+
+
+def test_record_setup_refuses_missing(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.record_setup(tmp_path)

@@ -116,8 +116,14 @@ Sampler bench artefacts
 Hold-state operating point of the core
    With every bank holding, the top plates hang on off switches alone, and dynamic gmin stepping, true gmin stepping and source stepping all failed, so every analysis fell back to a transient operating point. The core bench starts with every bank tracking, which converges at once, and measures each top plate's capacitance in the transient with a known charge, against sixteen reference units.
 
+Gain at slow_cold in no-filter mode
+   With the compensation capacitors at 5 % of each large bit, the converter on the extracted core read -0.39 % of gain at typical but -0.96 % in 4-tap mode and -1.23 % in no-filter mode at slow_cold, where every bank opens at one edge and their injection adds gain of its own. The compensation is now 4.5 %, which centres the corners: -0.77 to +0.74 % over every mode at every locked corner.
+
 Drawn core
 ----------
+
+Compensation capacitor off the grid
+   At 4.5 % the largest compensation capacitor came out 6.145 um wide, so the script placed its centre on a 2.5 nm step and the kit's deck flagged the pin shapes there as off the 5 nm grid. The generator now rounds capacitor sides to 10 nm, and the layout takes the sizes from the generator, so the two cannot disagree.
 
 Bit 7b heavier than 7a
    With bit 7a on the cluster corners and 7b inside, each bank's top-plate straps coupled 1.12 fF to bp7a but 1.94 fF to bp7b, about 1 % between the two halves. The straps now run along every row and column, and each half of bits 7 and 6 takes corners, edges and inner units in the cluster's proportions, so bits 7, 6 and 5 all see 0.47 fF a unit.

@@ -392,3 +392,8 @@ From the converter with the sequencer through d_cosim and the drawn core as extr
      - 255.9
 
 The eight inputs are -0.79, -0.55, -0.31, -0.08, +0.13, +0.37, +0.60 and +0.81 V (or -0.88 and +0.88 V at the ends). No code at +/-0.88 V reaches 0 or 511, and the gain stays within +/-1 % in every mode at every corner with the compensation at 4.5 % of each large bit. The runs at slow_cold found their operating point directly; those at typical and fast_hot needed ngspice's transient fallback, which signoff/pending lists.
+
+The tone of finding 3
+^^^^^^^^^^^^^^^^^^^^^
+
+A -1 dBFS tone near F_S/2 in no-filter mode was converted on transistors at slow_cold, outside CI, with the drawn core as extracted and no ``cshunt``: 64 conversions holding 31 cycles (149.0 kHz at 307.7 kS/s), run as ``signoff sim signoff/limpid_sar.toml tone --corner slow_cold`` (115.7 CPU-minutes). The deck writes its record length and cycle count into the run folder, and its post-processing reads them from there. SNDR is 53.9 dB and the third harmonic -61.75 dBc, against the budget of -60 dBc of finding 3. The codes span 30 to 482, so nothing clipped, and the operating point converged without the transient fallback.

@@ -65,7 +65,7 @@ Each of these ran once, outside CI, on the extracted core unless marked schemati
 |---|---|---|
 | every mode at slow_cold and fast_hot | `signoff sim signoff/limpid_sar.toml convert --corner slow_cold,fast_hot --at mode=0,1,2,3` | codes 31 to 488 (mode 0) and 30 to 488 (modes 1 to 3) at fast_hot, 33 to 485 and 32 to 485 at slow_cold; gain -0.77 to +0.73 %, line fit 0.38 to 0.62 LSB (design review, Results of the covering runs) |
 | ±0.88 V at every corner, 4-tap mode | `signoff sim signoff/limpid_sar.toml convert --corner typical,slow_cold,fast_hot --at mode=1 --at level1=-0.88 --at level8=0.88` | -0.88 and +0.88 V read 6 and 506 at typical, 7 and 505 at slow_cold, 4 and 508 at fast_hot; gain -0.02, -0.44 and +0.74 % |
-| -1 dBFS tone near F_S/2, no-filter mode, slow_cold, 64 conversions | `signoff sim signoff/limpid_sar.toml tone --corner slow_cold` | not finished yet when these records were written |
+| -1 dBFS tone near F_S/2, no-filter mode, slow_cold, 64 conversions holding 31 cycles | `signoff sim signoff/limpid_sar.toml tone --corner slow_cold` | SNDR 53.9 dB, third harmonic -61.75 dBc (budget -60 dBc), codes 30 to 482 |
 | sampler, comparator and core at the crossings | see the design review, Results of the covering runs | every budget met but the sampler's droop, injection and largest MOS voltage at the fast corners (droop 4.88 LSB at ff, 85 C, 1.08 V, recorded and listed) |
 
 ### CPU time of one run of each bench
@@ -79,6 +79,7 @@ Measured with `time` around `signoff sim`, one ngspice thread a run, against the
 | core_notch | about 3.0 CPU-minutes on the extracted core (36.7 for 12 runs with drc, lvs and extraction) | 1.5 | missed |
 | convert, 4-tap mode (eight conversions) | 16.3 CPU-minutes on the extracted core; 6.5 on a schematic core | 4 | missed |
 | fir_notch (six conversions) | 13.0 to 13.3 CPU-minutes on the extracted core | 4 | missed |
+| tone (64 no-filter conversions) | 115.7 CPU-minutes on the extracted core at slow_cold | none in the plan | |
 
 A converter run spends most of its time evaluating devices: a schematic run of eight 4-tap conversions took 415 s of transient analysis, 362 s of it in matrix load, over 109,562 Newton iterations and 29,190 timepoints, 24 % of them rejected (`rusage all`). The drawn core extracts as 611 MOS, its wide devices finger by finger, against about 300 in the schematic, so the extracted runs cost 2.5 times as much. The misses stand in signoff/pending (converter_cpu_ceiling, core_notch_cpu_ceiling, ci_cpu_budget).
 

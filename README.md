@@ -26,7 +26,7 @@ Each bank samples through a transmission-gate T-switch whose middle node is clam
 
 ## Results
 
-The converter's rows below come from the whole `signoff run` of CI on 2026-12-21 (`.ci/run` in a fresh clone with an empty HOME, commit af66635). Every converter run simulates the drawn core as extracted (capacitance only), with the comparator, the bottom-plate drivers and the standard cells as schematic, so each figure is marked as extracted core. The block benches (comparator_trim, sampler) simulate their blocks as schematic. Nothing here is signed off as a whole: the converter's configuration ends in SIGNOFF OPEN, and every row that fails stands in signoff/pending with its reason. The drawn core's own configuration ends in SIGNOFF PASS.
+The converter's rows below come from the whole `signoff run` of CI on 2026-12-21 (`.ci/run` in a fresh clone with an empty HOME, commit 84df6ae; an earlier run on af66635, with the same circuits and benches, gave the same figures). Every converter run simulates the drawn core as extracted (capacitance only), with the comparator, the bottom-plate drivers and the standard cells as schematic, so each figure is marked as extracted core. The block benches (comparator_trim, sampler) simulate their blocks as schematic. Nothing here is signed off as a whole: the converter's configuration ends in SIGNOFF OPEN, and every row that fails stands in signoff/pending with its reason. The drawn core's own configuration ends in SIGNOFF PASS.
 
 | Row of the specification | Limit | Figure | Worst at | Run | Source |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Measured with `time` around `signoff sim`, one ngspice thread a run, against the
 
 A converter run spends most of its time evaluating devices: a schematic run of eight 4-tap conversions took 415 s of transient analysis, 362 s of it in matrix load, over 109,562 Newton iterations and 29,190 timepoints, 24 % of them rejected (`rusage all`). The drawn core extracts as 611 MOS, its wide devices finger by finger, against about 300 in the schematic, so the extracted runs cost 2.5 times as much. The misses stand in signoff/pending (converter_cpu_ceiling, core_notch_cpu_ceiling, ci_cpu_budget).
 
-The whole CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it, all installs already present) took 45.1 minutes on this machine's 8 cores, 2706 s of it in `make test`, and 222.7 CPU-minutes (13,294.6 s user and 70.1 s system), against about 200. Other runs shared the machine during it, which lengthened the wall time but not the CPU time much.
+The whole CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it, all installs already present) on commit 84df6ae took 48.4 minutes on this machine's 8 cores, 2906 s of it in `make test`, and 293.5 CPU-minutes (17,524.9 s user and 87.6 s system). The run on af66635, with the same circuits and benches, took 45.1 minutes and 222.7 CPU-minutes. Other runs shared the machine during both, so their CPU times differ with the load, and both are over the 200 CPU-minutes of the plan.
 
 ## Running it
 

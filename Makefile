@@ -37,7 +37,7 @@ netlist: venv
 # drawn CDAC core, and its picture for the datasheet
 layout: build/layout/cdac_core.gds
 
-build/layout/cdac_core.gds: layout/cdac_core.py spice/bank_sampler.spice spice/cdac_array.spice spice/cdac_core.spice
+build/layout/cdac_core.gds: layout/cdac_core.py limpid/cdac_netlist.py spice/bank_sampler.spice spice/cdac_array.spice spice/cdac_core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/cdac_core.py
 
 doc/cdac_core_layout.png: build/layout/cdac_core.gds

@@ -8,9 +8,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python
 
-BENCHES := convert fir_notch power comparator_trim sampler
+BENCHES := convert fir_notch power comparator_trim sampler model agreement
+RECORDS := build/records
+RECORD_PARAMETERS := $(RECORDS)/spec/model/typical_sample_1/model_parameters.txt
 
-.PHONY: build rtl netlist layout test pytest signoff demo venv $(BENCHES)
+.PHONY: build rtl netlist layout test pytest signoff demo venv linearity spectra notch-sweep spectrum plots tables $(BENCHES)
 
 build: rtl netlist layout
 
@@ -64,3 +66,31 @@ demo: build
 
 $(BENCHES): build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# model parameters of one typical part, from the model bench on the extracted core
+# A row that the two samples miss does not stop the records, which list misses too.
+$(RECORD_PARAMETERS): | build
+	rm -rf $(RECORDS)
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) model --corner typical --samples 2 --out $(RECORDS)
+	test -f $@
+
+# long records on the model, committed under doc/results
+linearity: $(RECORD_PARAMETERS)
+	$(PYTHON) -m limpid.model linearity $(RECORD_PARAMETERS) doc/results/linearity.txt
+
+spectra: $(RECORD_PARAMETERS)
+	$(PYTHON) -m limpid.model spectra $(RECORD_PARAMETERS) doc/results/spectra.txt
+
+notch-sweep: $(RECORD_PARAMETERS)
+	$(PYTHON) -m limpid.model notch-sweep $(RECORD_PARAMETERS) doc/results/notch_sweep.txt
+
+spectrum: $(RECORD_PARAMETERS)
+	$(PYTHON) -m limpid.model spectrum $(RECORD_PARAMETERS) doc/results/spectrum_no_filter.txt
+
+# datasheet plots from the committed records
+plots: venv
+	$(PYTHON) -m limpid.datasheet plots --results doc/results --out doc
+
+# results table from the whole sign-off, after make signoff
+tables: venv
+	$(PYTHON) -m limpid.datasheet tables build/signoff/limpid_sar build/signoff/cdac_core --out doc/results/rows.rst

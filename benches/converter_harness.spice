@@ -24,13 +24,18 @@ Ven en 0 {vdd}
 Vmode1 mode1 0 {vdd * floor(mode / 2)}
 Vmode0 mode0 0 {vdd * (mode - 2 * floor(mode / 2))}
 
-* trim pins at code 0
-Vtrim trim 0 0
-Rtrim4 trim trim4 1k
-Rtrim3 trim trim3 1k
-Rtrim2 trim trim2 1k
-Rtrim1 trim trim1 1k
-Rtrim0 trim trim0 1k
+* trim pins, code 0 unless the bench sets trim_code
+.param trim_code = 0
+Vtrim4 trim4_source 0 {vdd * floor(trim_code / 16)}
+Vtrim3 trim3_source 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+Vtrim2 trim2_source 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+Vtrim1 trim1_source 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+Vtrim0 trim0_source 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+Rtrim4 trim4_source trim4 1k
+Rtrim3 trim3_source trim3 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim0 trim0_source trim0 1k
 
 * input through 1 kOhm per side
 Rinp sp vinp 1k

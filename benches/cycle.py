@@ -1,0 +1,163 @@
+# Converter cycles without the sequencer
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from limpid.trim import pins, read_decision
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# One sampling cycle driven from sources in place of the sequencer, on the
+# sequencer's edges in no-filter mode: every bank opens with eq, share closes
+# half a cycle later, and the comparator decides in the low half of the next cycle.
+OPEN = 100e-9
+SHARE = 225e-9
+CLOCK_RISE = 350e-9
+CLOCK_FALL = 475e-9
+DECISION_READ = 470e-9
+SHARED_READ = 340e-9
+
+CONTROLS = """\
+* sequencer outputs of one sampling cycle
+Vtrack track_all 0 pwl(0 {{vdd}} {open:g} {{vdd}} {open_edge:g} 0)
+{tracks}
+Veq eq 0 pwl(0 {{vdd}} {open:g} {{vdd}} {open_edge:g} 0)
+Vshare share 0 pwl(0 0 {share:g} 0 {share_edge:g} {{vdd}})
+Vcmp_clk cmp_clk 0 pwl(0 0 {rise:g} 0 {rise_edge:g} {{vdd}} {fall:g} {{vdd}} {fall_edge:g} 0)
+{plates}
+
+* differential input
+Vsp sp 0 dc {{vcm}}
+Vsn sn 0 dc {{vcm}}
+"""
+
+HIGH_PLATES = [f"dac_{side}a{bit}" for side in "pn" for bit in range(7, 0, -1)]
+LOW_PLATES = [f"dac_{side}b{bit}" for side in "pn" for bit in range(7, 0, -1)] + ["dac_p0", "dac_n0"]
+
+ERROR = re.compile(r"error|fatal|timestep too small|aborted|no such|not found|can't|cannot|singular", re.I)
+FALLBACK = re.compile(r"^\s*Warning: (dynamic gmin|true gmin|source) stepping failed", re.I)
+VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I | re.M)
+
+
+class CycleError(RuntimeError):
+    pass
+
+
+def project_text(name):
+    return (ROOT / name).read_text().replace("$ROOT", str(ROOT))
+
+
+def link_sequencer(folder):
+    """Link the compiled sequencer under a lower-case name, because ngspice lowers the case of sim_args."""
+    compiled = ROOT / "build" / "rtl" / "sar_sequencer.vvp"
+    if not compiled.exists():
+        raise CycleError(f"{compiled} is missing; run make rtl")
+    link = folder / "sequencer.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(compiled)
+    text = project_text("spice/sar_sequencer_cosim.spice")
+    return re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./sequencer.vvp"]', text)
+
+
+def converter_text(header, netlist, overrides, sequencer):
+    """The converter as the converter benches build it, with the sequencer or without it."""
+    stdcells = Path(os.environ["PDK_ROOT"], STDCELLS)
+    harness = project_text("benches/converter_harness.spice")
+    if sequencer is None:
+        # The sequencer holds no device with mismatch, so the parts keep the
+        # same draws in every deck of a run.
+        harness = re.sub(r"^\* sequencer and converter\nXsequencer .*?\n(?=Xadc)", "", harness, flags=re.S | re.M)
+        if "Xsequencer" in harness:
+            raise CycleError("the harness's sequencer could not be removed")
+    parts = [f'.include "{header}"', overrides, f'.include "{netlist}"', f'.include "{stdcells}"',
+             project_text("spice/sar_adc.spice"), sequencer or "", harness]
+    return "\n".join(parts)
+
+
+class Cycle:
+    """One ngspice process running single sampling cycles of the whole converter."""
+
+    def __init__(self, name, folder, text, temperature, vdd, vcm):
+        self.name, self.temperature, self.vdd, self.vcm = name, temperature, vdd, vcm
+        tracks = "\n".join(f"Rtrack{bank} track_all track{bank} 1" for bank in range(16))
+        plates = "\n".join([f"V{net} {net} 0 {{vdd}}" for net in HIGH_PLATES] + [f"V{net} {net} 0 0" for net in LOW_PLATES])
+        controls = CONTROLS.format(open=OPEN, open_edge=OPEN + 1e-9, share=SHARE, share_edge=SHARE + 1e-9, rise=CLOCK_RISE,
+                                   rise_edge=CLOCK_RISE + 1e-9, fall=CLOCK_FALL, fall_edge=CLOCK_FALL + 1e-9, tracks=tracks, plates=plates)
+        deck = folder / f"{name}.sp"
+        deck.write_text(f"* converter trim cycle {name}\n{text}\n{controls}\n.end\n")
+        self.log = open(folder / f"{name}.log", "w")
+        self.steps = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, cwd=folder, bufsize=1)
+        self.command("set num_threads=1\nsave v(cmp) v(xadc.outp) v(xadc.outn) v(vdda) v(xadc.xp) v(xadc.xn) v(vinp) v(vinn)")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def command(self, text):
+        self.steps += 1
+        marker = f"end of step {self.steps}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise CycleError(f"{self.name}: ngspice stopped; see {self.log.name}")
+        self.log.flush()
+        bad = [line.strip() for line in lines if ERROR.search(line) and not FALLBACK.match(line) and not line.lstrip().startswith("ngspice")]
+        if bad:
+            raise CycleError(f"{self.name}: {bad[0]}; see {self.log.name}")
+        return "".join(lines)
+
+    def decide(self, differential_mv, code):
+        """True when the converter's comparator decides xp > xn on its first decision."""
+        lines = [f"alter vsp dc={self.vcm + differential_mv * 0.5e-3:.9g}", f"alter vsn dc={self.vcm - differential_mv * 0.5e-3:.9g}"]
+        lines += [f"alter vtrim{4 - index} dc={level * self.vdd:g}" for index, level in enumerate(pins(code))]
+        lines.append(f"tran 1n {CLOCK_FALL - 2e-9:g} 0 10n")
+        measures = {"outp_level": "v(xadc.outp)", "outn_level": "v(xadc.outn)", "supply": "v(vdda)"}
+        lines += [f"meas tran {name} find {what} at={DECISION_READ:g}" for name, what in measures.items()]
+        lines.append("destroy all")
+        output = self.command("\n".join(lines))
+        values = {name.lower(): value for name, value in VALUE.findall(output)}
+        try:
+            values = {name: float(values[name]) for name in measures}
+        except (KeyError, ValueError) as missing:
+            raise CycleError(f"{self.name}: no value for {missing}; see {self.log.name}") from missing
+        if abs(values["supply"] - self.vdd) > 1e-3:
+            raise CycleError(f"{self.name}: vdda is {values['supply']:.4f} V, not {self.vdd:g} V")
+        return read_decision(values["outp_level"], values["outn_level"], self.vdd)
+
+    def shared(self, differential_v):
+        """Input held and xp - xn after share, in volts, before the first decision."""
+        lines = [f"alter vsp dc={self.vcm + differential_v / 2:.9g}", f"alter vsn dc={self.vcm - differential_v / 2:.9g}",
+                 "alter vtrim4 dc=0", "alter vtrim3 dc=0", "alter vtrim2 dc=0", "alter vtrim1 dc=0", "alter vtrim0 dc=0",
+                 f"tran 1n {SHARED_READ + 5e-9:g} 0 10n"]
+        measures = {"input_p": ("v(vinp)", OPEN - 5e-9), "input_n": ("v(vinn)", OPEN - 5e-9),
+                    "plate_p": ("v(xadc.xp)", SHARED_READ), "plate_n": ("v(xadc.xn)", SHARED_READ)}
+        lines += [f"meas tran {name} find {what} at={time:g}" for name, (what, time) in measures.items()]
+        lines.append("destroy all")
+        output = self.command("\n".join(lines))
+        values = {name.lower(): value for name, value in VALUE.findall(output)}
+        try:
+            values = {name: float(values[name]) for name in measures}
+        except (KeyError, ValueError) as missing:
+            raise CycleError(f"{self.name}: no value for {missing}; see {self.log.name}") from missing
+        return values["input_p"] - values["input_n"], values["plate_p"] - values["plate_n"]
+
+

@@ -1,0 +1,239 @@
+"""Real-number model tests"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from limpid import model
+from limpid.measure import LSB_V
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    print(f"compiling the model into {folder}")
+    return model.compile_model(folder)
+
+
+def parameters(folder, name, changes=(), extra=()):
+    """The ideal parameter file with whole lines replaced by their first words."""
+    lines = model.ideal_parameters().splitlines()
+    for old, new in changes:
+        matches = [index for index, line in enumerate(lines) if line.startswith(old + " ") or line == old]
+        assert matches, f"no line starts with {old}"
+        for index in matches:
+            lines[index] = new
+    path = Path(folder) / f"{name}.txt"
+    path.write_text("\n".join(lines + list(extra)) + "\n")
+    return path
+
+
+def run(image, path, conversions):
+    print(f"running {len(conversions)} conversions on {path.name}")
+    return model.run_model(image, path, conversions, image.parent, path.stem)
+
+
+def ideal_code(level):
+    return min(511, max(0, math.floor(level / LSB_V) + 256))
+
+
+# known answers
+
+
+def test_ideal_dc_codes_match_the_quantizer(image, tmp_path):
+    path = parameters(tmp_path, "ideal")
+    levels = [(code + fraction) * LSB_V for code in (-258, -256, -200, -37, -2, -1, 0, 1, 5, 128, 254, 255, 257)
+              for fraction in (0.13, 0.71)]
+    conversions = [(index % 4, level, 0.0, 0.0, 0.0) for index, level in enumerate(levels)]
+    codes, held = run(image, path, conversions)
+    assert codes.tolist() == [ideal_code(level) for level in levels]
+    assert held == pytest.approx(levels, abs=1e-9)
+
+
+def test_tap_delay_spread_limits_the_4tap_notch(image, tmp_path):
+    spread = parameters(tmp_path, "spread", [("tap_delay_ns 16", "tap_delay_ns 16 6"),
+                                            ("tap_delay_ns 12", "tap_delay_ns 12 4"),
+                                            ("tap_delay_ns 8", "tap_delay_ns 8 2")])
+    equal = parameters(tmp_path, "equal", [("tap_delay_ns", "")],
+                       [f"tap_delay_ns {banks} 3" for banks in (16, 12, 8, 4)])
+    codes, _ = run(image, spread, model.rejection_conversions(1, 1e6))
+    spread_db = model.rejection_db(codes)
+    codes, _ = run(image, equal, model.rejection_conversions(1, 1e6))
+    equal_db = model.rejection_db(codes)
+    print(f"4-tap rejection at 1 MHz: {spread_db:.1f} dB with 6, 4, 2, 0 ns, {equal_db:.1f} dB with equal delays")
+    assert 39.5 < spread_db < 43.5
+    assert equal_db > 50
+
+
+def test_a_lagging_tap_holds_the_earlier_input(image, tmp_path):
+    path = parameters(tmp_path, "lag", [("tap_delay_ns 16", "tap_delay_ns 16 20")])
+    _, held = run(image, path, [(0, 0.0, 0.9, 100e3, 0.0)])
+    expected = 0.9 * math.sin(-2 * math.pi * 100e3 * 20e-9)
+    assert held[0] == pytest.approx(expected, abs=2e-5)
+
+
+def test_injection_adds_and_droop_pulls_towards_zero(image, tmp_path):
+    injection = parameters(tmp_path, "injection", [("injection_mv", "")],
+                           [f"injection_mv {level} {5 + level}" for level in (-0.9, -0.45, 0, 0.45, 0.9)])
+    _, held = run(image, injection, [(0, 0.45, 0.0, 0.0, 0.0), (1, -0.3, 0.0, 0.0, 0.0)])
+    assert held == pytest.approx([0.45 + 5.45e-3, -0.3 + 4.7e-3], abs=1e-7)
+
+    # a held 0.45 V over the 125 ns from tap 0 to share in no-filter mode
+    droop = parameters(tmp_path, "droop", [("droop_before_share_v_per_s", "droop_before_share_v_per_s 9e4")])
+    _, held = run(image, droop, [(0, 0.45, 0.0, 0.0, 0.0), (0, -0.45, 0.0, 0.0, 0.0)])
+    assert held == pytest.approx([0.45 * (1 - 1e5 * 125e-9), -0.45 * (1 - 1e5 * 125e-9)], abs=1e-7)
+
+
+def test_offset_and_droop_after_share_move_the_code_down(image, tmp_path):
+    offset = parameters(tmp_path, "offset", [("offset_mv", f"offset_mv {LSB_V * 1e3}")])
+    levels = [0.5 * LSB_V, 1.5 * LSB_V, -0.5 * LSB_V]
+    codes, _ = run(image, offset, [(1, level, 0.0, 0.0, 0.0) for level in levels])
+    assert codes.tolist() == [255, 256, 254]
+
+    # Step the search by hand: decisions fall 250 ns apart from 250 ns after
+    # share, and each sees the droop up to its own instant.
+    level = 0.45 + 0.5 * LSB_V
+    rate = 8e3 * level / 0.9
+    steps = [128, 64, 32, 16, 8, 4, 2, 1]
+    dac, code = 0, 0
+    for decision in range(9):
+        bit = level - rate * 250e-9 * (decision + 1) - dac * LSB_V > 0
+        code = 2 * code + bit
+        if decision < 8:
+            dac += steps[decision] if bit else -steps[decision]
+    print(f"droop after share takes 0.45 V from code 384 to {code}")
+
+    droop = parameters(tmp_path, "droop_after", [("droop_after_share_v_per_s", "droop_after_share_v_per_s 8e3")])
+    codes, _ = run(image, droop, [(0, level, 0.0, 0.0, 0.0), (0, 0.5 * LSB_V, 0.0, 0.0, 0.0)])
+    assert codes.tolist() == [code, 256]
+    assert code < 384
+
+
+def test_larger_bit7_unit_widens_the_code_above_mid_scale(image, tmp_path):
+    lines = model.ideal_parameters().splitlines()
+    lines[lines.index("unit_ff p 0 7a 20")] = "unit_ff p 0 7a 22"
+    path = tmp_path / "bit7.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    # By hand: 256.1 units on xp. Code 255 spans from -vref/256.1 to zero, and
+    # code 256 from zero to 0.1 vref/256.1 + vref/256, because the first step
+    # of xp carries the extra 0.1 unit and the bit-0 step has no partner.
+    steps = 100
+    levels = (np.arange(-3 * steps, 3 * steps) + 0.5) * LSB_V / steps
+    codes, _ = run(image, path, [(0, float(level), 0.0, 0.0, 0.0) for level in levels])
+    width = {code: np.count_nonzero(codes == code) / steps for code in (254, 255, 256, 257)}
+    print(f"code widths in LSB: {width}")
+    assert width[256] - 1 == pytest.approx(0.1 * 256 / 256.1, abs=0.015)
+    assert width[255] - 1 == pytest.approx(256 / 256.1 - 1, abs=0.015)
+    assert width[257] == pytest.approx(1.0, abs=0.015)
+
+
+def test_noise_changes_codes_only_with_its_seed(image, tmp_path):
+    levels = [(code + 0.5) * LSB_V for code in range(-12, 12)]
+    conversions = [(0, level, 0.0, 0.0, 0.0) for level in levels]
+    records = {}
+    for noise, seed in ((2, 1), (2, 2), (0, 1), (0, 2)):
+        path = parameters(tmp_path, f"noise{noise}_{seed}", [("noise_mv", f"noise_mv {noise}"),
+                                                             ("noise_seed", f"noise_seed {seed}")])
+        records[noise, seed] = run(image, path, conversions)[0].tolist()
+        assert run(image, path, conversions)[0].tolist() == records[noise, seed]
+    assert records[2, 1] != records[2, 2]
+    assert records[0, 1] == records[0, 2] == [ideal_code(level) for level in levels]
+
+
+def test_ideal_sndr_is_the_quantization_limit(image, tmp_path):
+    path = parameters(tmp_path, "sndr")
+    cycles = model.coherent_cycles(model.SNDR_RECORD)
+    codes, _ = run(image, path, model.tone_conversions(0, model.SNDR_RECORD, cycles))
+    sndr, _ = model.tone_spectrum(codes, cycles)
+    print(f"ideal SNDR {sndr:.2f} dB")
+    assert sndr == pytest.approx(6.02 * 9 + 1.76 - 1, abs=1.0)
+
+
+# failures
+
+
+def test_missing_parameter_file_fails(image, tmp_path):
+    with pytest.raises(model.ModelError):
+        run(image, tmp_path / "absent.txt", [(0, 0.0, 0.0, 0.0, 0.0)])
+    assert model.main(["figures", str(tmp_path / "absent.txt"), "--out", str(tmp_path / "out")]) == 1
+
+
+@pytest.mark.parametrize("changes, extra", [
+    ((), ["gain_error_pct 1.0"]),
+    ((("unit_ff n 3", "unit_ff n 3 4a"),), []),
+    ((("noise_seed", ""),), []),
+    ((("vref_v", "vref_v 0.9x"),), []),
+    ((("unit_ff p 5", "unit_ff p 5 7b 20"),), []),
+])
+def test_bad_parameter_file_fails(image, tmp_path, changes, extra):
+    path = parameters(tmp_path, "bad", changes, extra)
+    with pytest.raises(model.ModelError) as error:
+        run(image, path, [(0, 0.0, 0.0, 0.0, 0.0)])
+    print(str(error.value).splitlines()[1])
+
+
+@pytest.mark.parametrize("name", ["model_truncated_codes.txt", "model_garbled_codes.txt"])
+def test_short_or_garbled_record_fails(name):
+    with pytest.raises(model.ModelError):
+        model.read_record(CASES / name, 4)
+
+
+def test_good_record_reads():
+    path = CASES / "model_truncated_codes.txt"
+    codes, held = model.read_record(path, 3)
+    assert codes.tolist() == [255, 256, 257]
+    assert held[2] == pytest.approx(0.0061)
+
+
+# figures from codes
+
+
+@pytest.mark.parametrize("wide, narrow", [(100, 300), (300, 100)])
+def test_histogram_linearity_known_answer(wide, narrow):
+    counts = np.full(512, 8)
+    counts[wide] += 4
+    counts[narrow] -= 4
+    codes = np.repeat(np.arange(512), counts)
+    dnl, inl = model.histogram_linearity(codes)
+    assert dnl[wide - 1] == pytest.approx(0.5)
+    assert dnl[narrow - 1] == pytest.approx(-0.5)
+    assert model.worst(dnl)[1] in (0.5, -0.5)
+    index, value = model.worst(inl)
+    assert abs(value) == pytest.approx(0.5)
+    assert index + 1 in range(min(wide, narrow) + 1, max(wide, narrow) + 1)
+    assert np.sign(value) == (1 if wide < narrow else -1)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3)])
+def test_worst_picks_the_largest_magnitude(first, second):
+    assert model.worst(np.array([0.1, first, second]))[1] == -0.5
+
+
+def test_ramp_that_misses_an_end_fails():
+    with pytest.raises(model.ModelError):
+        model.histogram_linearity(np.repeat(np.arange(511), 8))
+
+
+def test_filter_zeros():
+    assert model.checked_zero_hz(3) == pytest.approx(258.9e3, abs=50)
+    assert model.checked_zero_hz(2) == pytest.approx(400.0e3, abs=50)
+    assert model.first_zero_hz(1) == pytest.approx(1e6, rel=1e-6)
+    assert model.fir_gain(1, 1e6) < 1e-9
+    assert model.fir_gain(3, 258.9e3) < 1e-3
+
+
+def test_coherent_tone_and_harmonics():
+    record = 1024
+    cycles = model.coherent_cycles(record)
+    assert cycles % 2 == 1 and cycles < record / 2
+    index = np.arange(record)
+    codes = 200 * np.sin(2 * np.pi * cycles * index / record) + 2 * np.sin(2 * np.pi * 2 * cycles * index / record)
+    levels, spur = model.harmonic_levels(codes + 256, cycles)
+    assert levels[2] == pytest.approx(-40.0, abs=0.01)
+    assert spur == pytest.approx(-40.0, abs=0.01)
+    assert levels[3] < -100

@@ -50,8 +50,8 @@ def production_trim(folder, header, netlist):
         cycle.close()
 
 
-def corner_part(folder, header, netlist, code, matrix):
-    """Offset of the converter's comparator with its code, in mV, and the converter's own pedestals, at the corner."""
+def corner_offset(folder, header, netlist, code):
+    """Offset of the converter's comparator with its code at the corner, on xp - xn, in mV."""
     temperature, vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM"))
     cycle = Cycle("corner", folder, converter_text(header, netlist, ".param mode=0", None), temperature, vdd, vcm)
     try:
@@ -62,12 +62,29 @@ def corner_part(folder, header, netlist, code, matrix):
             count += 1
             return cycle.decide(differential, code)
 
-        offset = find_threshold(decide, 0.0, HALF_WIDTH_MV, RESOLUTION_MV, LIMIT_MV, stride=2 * HALF_WIDTH_MV)
-        say(f"corner: offset with code {code} is {offset:+.3f} mV, from {count} decisions")
-        pedestals = model_bench.converter_pedestals(cycle, matrix)
+        threshold = find_threshold(decide, 0.0, HALF_WIDTH_MV, RESOLUTION_MV, LIMIT_MV, stride=2 * HALF_WIDTH_MV)
+
+        # Refer the threshold to xp - xn, where the model's comparator decides,
+        # because the input-referred figure also holds the sampler's pedestal.
+        # The model has no trim capacitors, so xp - xn is read without the kick
+        # of the code, and the offset holds it.
+        _, shared = cycle.shared(threshold * 1e-3)
+        offset = shared * 1e3
+        say(f"corner: with code {code} the decision flips at {threshold:+.3f} mV of input, {offset:+.3f} mV on xp - xn, "
+            f"from {count} decisions")
+        return offset
     finally:
         cycle.close()
-    return offset, pedestals
+
+
+def corner_pedestals(folder, header, netlist, matrix):
+    """The converter's own pedestals at the corner, with the banks opening tap by tap."""
+    temperature, vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM"))
+    cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
+    try:
+        return model_bench.converter_pedestals(cycle, matrix)
+    finally:
+        cycle.close()
 
 
 def transistor_codes(folder, header, netlist, code):
@@ -109,8 +126,9 @@ def main():
         # trim the converter's own comparator, then read its offset at the corner
         code = production_trim(folder, header, netlist)
         say(f"search found code {code}")
+        offset = corner_offset(folder, header, netlist, code)
         matrix = model_bench.core_capacitances(folder, header, netlist)
-        offset, pedestals = corner_part(folder, header, netlist, code, matrix)
+        pedestals = corner_pedestals(folder, header, netlist, matrix)
 
         # convert on transistors with that code
         inputs, transistor = transistor_codes(folder, header, netlist, code)

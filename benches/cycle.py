@@ -20,9 +20,14 @@ CLOCK_FALL = 475e-9
 DECISION_READ = 470e-9
 SHARED_READ = 340e-9
 
+# Tap of each bank in 4-tap mode, bank 0 first, as the drawn core's placement
+# gives it (layout/cdac_core.py --tables)
+FOUR_TAP = (0, 0, 1, 0, 1, 1, 1, 2, 3, 3, 3, 0, 2, 2, 3, 2)
+PERIOD = 250e-9
+
 CONTROLS = """\
 * sequencer outputs of one sampling cycle
-Vtrack track_all 0 pwl(0 {{vdd}} {open:g} {{vdd}} {open_edge:g} 0)
+{track_sources}
 {tracks}
 Veq eq 0 pwl(0 {{vdd}} {open:g} {{vdd}} {open_edge:g} 0)
 Vshare share 0 pwl(0 0 {share:g} 0 {share_edge:g} {{vdd}})
@@ -81,12 +86,20 @@ def converter_text(header, netlist, overrides, sequencer):
 class Cycle:
     """One ngspice process running single sampling cycles of the whole converter."""
 
-    def __init__(self, name, folder, text, temperature, vdd, vcm):
+    def __init__(self, name, folder, text, temperature, vdd, vcm, four_tap=False):
         self.name, self.temperature, self.vdd, self.vcm = name, temperature, vdd, vcm
-        tracks = "\n".join(f"Rtrack{bank} track_all track{bank} 1" for bank in range(16))
+        # Open every bank at one edge, or the four taps of 4-tap mode a clock period apart
+        taps = FOUR_TAP if four_tap else (0,) * 16
+        edges = [OPEN + tap * PERIOD for tap in range(max(taps) + 1)]
+        self.delay = edges[-1] - OPEN
+        track_sources = "\n".join(f"Vtrack{tap} track_tap{tap} 0 pwl(0 {{vdd}} {edge:g} {{vdd}} {edge + 1e-9:g} 0)"
+                                   for tap, edge in enumerate(edges))
+        tracks = "\n".join(f"Rtrack{bank} track_tap{tap} track{bank} 1" for bank, tap in enumerate(taps))
         plates = "\n".join([f"V{net} {net} 0 {{vdd}}" for net in HIGH_PLATES] + [f"V{net} {net} 0 0" for net in LOW_PLATES])
-        controls = CONTROLS.format(open=OPEN, open_edge=OPEN + 1e-9, share=SHARE, share_edge=SHARE + 1e-9, rise=CLOCK_RISE,
-                                   rise_edge=CLOCK_RISE + 1e-9, fall=CLOCK_FALL, fall_edge=CLOCK_FALL + 1e-9, tracks=tracks, plates=plates)
+        delay = self.delay
+        controls = CONTROLS.format(open=OPEN + delay, open_edge=OPEN + delay + 1e-9, share=SHARE + delay, share_edge=SHARE + delay + 1e-9,
+                                   rise=CLOCK_RISE + delay, rise_edge=CLOCK_RISE + delay + 1e-9, fall=CLOCK_FALL + delay,
+                                   fall_edge=CLOCK_FALL + delay + 1e-9, track_sources=track_sources, tracks=tracks, plates=plates)
         deck = folder / f"{name}.sp"
         deck.write_text(f"* converter trim cycle {name}\n{text}\n{controls}\n.end\n")
         self.log = open(folder / f"{name}.log", "w")
@@ -129,9 +142,9 @@ class Cycle:
         """True when the converter's comparator decides xp > xn on its first decision."""
         lines = [f"alter vsp dc={self.vcm + differential_mv * 0.5e-3:.9g}", f"alter vsn dc={self.vcm - differential_mv * 0.5e-3:.9g}"]
         lines += [f"alter vtrim{4 - index} dc={level * self.vdd:g}" for index, level in enumerate(pins(code))]
-        lines.append(f"tran 1n {CLOCK_FALL - 2e-9:g} 0 10n")
+        lines.append(f"tran 1n {CLOCK_FALL + self.delay - 2e-9:g} 0 10n")
         measures = {"outp_level": "v(xadc.outp)", "outn_level": "v(xadc.outn)", "supply": "v(vdda)"}
-        lines += [f"meas tran {name} find {what} at={DECISION_READ:g}" for name, what in measures.items()]
+        lines += [f"meas tran {name} find {what} at={DECISION_READ + self.delay:g}" for name, what in measures.items()]
         lines.append("destroy all")
         output = self.command("\n".join(lines))
         values = {name.lower(): value for name, value in VALUE.findall(output)}
@@ -143,13 +156,13 @@ class Cycle:
             raise CycleError(f"{self.name}: vdda is {values['supply']:.4f} V, not {self.vdd:g} V")
         return read_decision(values["outp_level"], values["outn_level"], self.vdd)
 
-    def shared(self, differential_v):
+    def shared(self, differential_v, code=0):
         """Input held and xp - xn after share, in volts, before the first decision."""
-        lines = [f"alter vsp dc={self.vcm + differential_v / 2:.9g}", f"alter vsn dc={self.vcm - differential_v / 2:.9g}",
-                 "alter vtrim4 dc=0", "alter vtrim3 dc=0", "alter vtrim2 dc=0", "alter vtrim1 dc=0", "alter vtrim0 dc=0",
-                 f"tran 1n {SHARED_READ + 5e-9:g} 0 10n"]
+        lines = [f"alter vsp dc={self.vcm + differential_v / 2:.9g}", f"alter vsn dc={self.vcm - differential_v / 2:.9g}"]
+        lines += [f"alter vtrim{4 - index} dc={level * self.vdd:g}" for index, level in enumerate(pins(code))]
+        lines.append(f"tran 1n {SHARED_READ + self.delay + 5e-9:g} 0 10n")
         measures = {"input_p": ("v(vinp)", OPEN - 5e-9), "input_n": ("v(vinn)", OPEN - 5e-9),
-                    "plate_p": ("v(xadc.xp)", SHARED_READ), "plate_n": ("v(xadc.xn)", SHARED_READ)}
+                    "plate_p": ("v(xadc.xp)", SHARED_READ + self.delay), "plate_n": ("v(xadc.xn)", SHARED_READ + self.delay)}
         lines += [f"meas tran {name} find {what} at={time:g}" for name, (what, time) in measures.items()]
         lines.append("destroy all")
         output = self.command("\n".join(lines))

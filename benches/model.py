@@ -91,7 +91,7 @@ wrdata noise_density.txt inoise_spectrum
 """
 
 
-INJECTION_LEVELS_V = (-0.9, -0.45, 0.0, 0.45, 0.9)
+INJECTION_LEVELS_V = (-0.9, 0.0, 0.9)
 
 
 class BenchError(RuntimeError):
@@ -235,10 +235,11 @@ def comparator_noise(folder, header, netlist):
 def converter_pedestals(cycle, matrix):
     """Differential pedestal of the converter at each input level, in mV.
 
-    Every bank opens at one edge of the converter's own drivers and routes, so
-    the pedestal holds the layout's coupling as well as the switches' charge.
-    It is read from xp - xn after share and referred to the input through the
-    capacitance ratio of each side.
+    The banks open tap by tap as in 4-tap mode, through the converter's own
+    drivers and routes, so the pedestal holds the layout's coupling and the
+    input's loading as well as the switches' charge. It is read from xp - xn
+    after share and referred to the input through the capacitance ratio of
+    each side.
     """
     ratio = []
     for side in SIDES:
@@ -331,7 +332,7 @@ def main():
         lines += core_parameters(matrix)
         say("core: capacitances read from the extracted core at hold")
         temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-        cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=0", None), temperature, vdd, vcm)
+        cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
         try:
             pedestals = converter_pedestals(cycle, matrix)
         finally:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
+The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows, and findings 23 to 25 from building the model and its agreement bench. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +98,8 @@ Second review and later cases
    * - 15
      - A model that applies 1 + p, or assumes perfect compensation, differs from transistors by 3 to 11 codes near full scale.
      - serious
-     - The model takes the compensation capacitors with the unit weights, or the converter's measured gain. Not built yet.
-     - model_agreement (listed until the model is built)
+     - The model takes every unit, the sampled parasitic of every bank, the node capacitance and the compensation capacitors from a capacitance matrix of the extracted core, and the pedestal of the converter itself with the banks opening tap by tap, read from xp - xn after share.
+     - model_agreement (agreement bench, 2 samples at every corner)
    * - 16
      - The CPU tally left out the drawn core's row and its extraction.
      - serious
@@ -133,8 +133,23 @@ Second review and later cases
    * - 22
      - At 250 kS/s a 1 MHz tone has the same phase in every conversion, so the model's record is one constant code. A spectrum that drops DC reports unlimited rejection, and one phase at a zero crossing hides a tap that weighs 20 % too little.
      - serious
-     - The model's rejection rows take the figure of fir_notch: the exact tone at four phases 90 degrees apart, the zero-input code removed, the fitted amplitude against the passband gain. The model is not built yet, and the rule stands in its pending rows.
-     - rejection_4tap_1mhz, rejection_filter_b and rejection_filter_a on the model (listed until the model is built)
+     - The model's rejection rows take the figure of fir_notch: the exact tone at four phases 90 degrees apart, each referred to tap 0 of its own conversion, the zero-input code removed, the fitted amplitude against the passband gain from two DC inputs.
+     - rejection_4tap_1mhz, rejection_filter_b and rejection_filter_a on the model (model bench); pytest cases of tap delays of 6, 4, 2 and 0 ns (41.6 dB) against equal delays
+   * - 23
+     - The kit draws mismatch for each device instance in the order of the deck, so a comparator trimmed on its own bench is a different part from the one inside the converter, and its offset tells nothing about the converter's codes.
+     - serious
+     - The agreement bench trims the converter's own comparator with the production procedure, in decks that hold the whole converter with sources in place of the sequencer (which holds no device with mismatch), so every deck of a run draws the same parts. The code goes on the converter's trim pins for the conversions.
+     - model_agreement
+   * - 24
+     - A threshold found at the converter's input holds the sampler's pedestal (about 2 mV at zero input at typical) as well as the comparator's offset, and a model that also adds the pedestal counts it twice, about 0.6 LSB.
+     - serious
+     - The agreement bench reads xp - xn at the input where the decision flips and gives the model that, the offset on the comparator's own input.
+     - model_agreement
+   * - 25
+     - The pedestal depends on how many banks open at one edge and how many still load the input: with every bank at one edge the converter's pedestal falls by 0.2 % of the input per volt, tap by tap in 4-tap mode it rises by 0.04 %, and the schematic sampler bench (one bank) gives +1.3 %. A model fed from the sampler bench reads 2 to 3 codes from the transistors near full scale.
+     - serious
+     - The model takes the pedestal of the whole converter at the corner with the banks opening tap by tap as in 4-tap mode, read from xp - xn after share at three levels. Mode 0, where every bank opens at one edge, then has about 0.2 % of gain that the model leaves out.
+     - model_agreement; the no-filter rows on the model
 
 Results of the covering runs
 ----------------------------

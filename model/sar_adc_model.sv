@@ -88,6 +88,8 @@ module sar_adc_model (
   real charge [SIDES];
   real x_v [SIDES];
   real shared_at_ns;
+  real last_decision_ns;
+  real droop_after_v;
   bit  shared = 1'b0;
   real held_v = 0.0;
   bit  loaded = 1'b0;
@@ -498,8 +500,10 @@ module sar_adc_model (
         if (unit_lines[side][bank] != UNITS || !parasitic_seen[side][bank])
           $fatal(1, "%s lacks units or parasitic_ff of bank %0d side %s", path, bank, side ? "n" : "p");
     end
-    if (table_rows[RESISTANCE] < 5 || table_rows[INJECTION] < 5)
-      $fatal(1, "%s needs five levels or more of r_on_kohm and injection_mv", path);
+    if (table_rows[RESISTANCE] < 5)
+      $fatal(1, "%s needs five levels or more of r_on_kohm", path);
+    if (table_rows[INJECTION] < 3)
+      $fatal(1, "%s needs three levels or more of injection_mv", path);
     for (int banks = 4; banks <= 16; banks += 4) begin
       count = 0;
       for (int row = 0; row < table_rows[TAP_DELAY]; row++)
@@ -877,6 +881,8 @@ module sar_adc_model (
     // Refer to the input as the capacitance-weighted mean of the banks
     held_v = sampled_charge[0] / sampled_f[0] - sampled_charge[1] / sampled_f[1];
     shared_at_ns = $realtime;
+    last_decision_ns = $realtime;
+    droop_after_v = 0.0;
     shared = 1'b1;
     tap_count = 0;
     opened = 16'h0000;
@@ -916,10 +922,18 @@ module sar_adc_model (
       word = controls();
       if (^word === 1'bx)
         $fatal(1, "bottom-plate controls are unknown at a decision, %t", $realtime);
-      droop_v = 1e-9 * droop_after_per_s * held_v / DROOP_REFERENCE_V * ($realtime - shared_at_ns);
-      x_v[0] = top_plate(0, word) - 0.5 * droop_v * sampled_f[0] / total_f[0];
-      x_v[1] = top_plate(1, word) + 0.5 * droop_v * sampled_f[1] / total_f[1];
-      difference_v = x_v[0] - x_v[1];
+      // The shared plates leak through the off samplers to their middle nodes
+      // at vcm, so the droop follows what is left of xp - xn at each decision,
+      // not the value that was sampled.
+      x_v[0] = top_plate(0, word);
+      x_v[1] = top_plate(1, word);
+      difference_v = x_v[0] - x_v[1] - droop_after_v;
+      droop_v = 1e-9 * droop_after_per_s / DROOP_REFERENCE_V * difference_v * ($realtime - last_decision_ns);
+      droop_after_v += droop_v;
+      difference_v -= droop_v;
+      x_v[0] -= 0.5 * droop_after_v;
+      x_v[1] += 0.5 * droop_after_v;
+      last_decision_ns = $realtime;
     end
     cmp <= #(DECISION_DELAY_NS) difference_v - offset_v + noise_draw_v > 0.0;
   end

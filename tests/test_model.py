@@ -95,22 +95,28 @@ def test_offset_and_droop_after_share_move_the_code_down(image, tmp_path):
     assert codes.tolist() == [255, 256, 254]
 
     # Step the search by hand: decisions fall 250 ns apart from 250 ns after
-    # share, and each sees the droop up to its own instant.
-    level = 0.45 + 0.5 * LSB_V
-    rate = 8e3 * level / 0.9
-    steps = [128, 64, 32, 16, 8, 4, 2, 1]
-    dac, code = 0, 0
-    for decision in range(9):
-        bit = level - rate * 250e-9 * (decision + 1) - dac * LSB_V > 0
-        code = 2 * code + bit
-        if decision < 8:
-            dac += steps[decision] if bit else -steps[decision]
-    print(f"droop after share takes 0.45 V from code 384 to {code}")
+    # share, and each loses the droop of what is left of xp - xn since the
+    # last, which the bits switched in between do not give back.
+    def drooped_code(level, decay):
+        steps = [128, 64, 32, 16, 8, 4, 2, 1]
+        dac, code, drooped = 0, 0, 0.0
+        for decision in range(9):
+            left = level - dac * LSB_V - drooped
+            drooped += decay * left * 250e-9
+            bit = left - decay * left * 250e-9 > 0
+            code = 2 * code + bit
+            if decision < 8:
+                dac += steps[decision] if bit else -steps[decision]
+        return code
 
-    droop = parameters(tmp_path, "droop_after", [("droop_after_share_v_per_s", "droop_after_share_v_per_s 8e3")])
-    codes, _ = run(image, droop, [(0, level, 0.0, 0.0, 0.0), (0, 0.5 * LSB_V, 0.0, 0.0, 0.0)])
-    assert codes.tolist() == [code, 256]
-    assert code < 384
+    high = drooped_code(0.45 + 0.5 * LSB_V, 8e4 / 0.9)
+    low = drooped_code(0.5 * LSB_V, 8e4 / 0.9)
+    print(f"droop after share takes 0.45 V from code 384 to {high}, and half an LSB from 256 to {low}")
+
+    droop = parameters(tmp_path, "droop_after", [("droop_after_share_v_per_s", "droop_after_share_v_per_s 8e4")])
+    codes, _ = run(image, droop, [(0, 0.45 + 0.5 * LSB_V, 0.0, 0.0, 0.0), (0, 0.5 * LSB_V, 0.0, 0.0, 0.0)])
+    assert codes.tolist() == [high, low]
+    assert high < 384 and low > 256
 
 
 def test_larger_bit7_unit_widens_the_code_above_mid_scale(image, tmp_path):

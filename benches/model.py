@@ -178,7 +178,35 @@ def core_capacitances(folder, header, netlist):
             value = float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
             row[node] = -value if node == driven else value
         matrix[driven] = row
+
+    # Drive xp and xn again with share closed and the top plates left to it,
+    # because the closed share switches add their channels to the node that
+    # the DAC steps divide into.
+    probes = [f"V_{node} {node} 0 dc {levels.get(node, '{vcm}')} ac 0" for node in ["xp", "xn"] + plates]
+    steps = []
+    for driven in ("xp", "xn"):
+        steps += [f"* drive {driven} with share closed", f"alter v_{driven} ac = 1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+                  f"wrdata shared_{driven}.txt imag(v_{driven}#branch)", f"alter v_{driven} ac = 0", "destroy all"]
+    deck = folder / "shared_capacitance.sp"
+    deck.write_text(CAPACITANCE_DECK.format(
+        header=header, netlist=probed, probes="\n".join(probes), tracks=" ".join(["track"] * BANKS),
+        plates=" ".join(plates), tops=" ".join(tops), steps="\n".join(steps)).replace("Vshare share 0 0", "Vshare share 0 {vdd}"))
+    run_ngspice(deck, folder)
+    for side in SIDES:
+        table = read_wrdata(folder / f"shared_x{side}.txt")
+        column = list(table)[1]
+        matrix[f"x{side}"]["shared"] = -float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
     return matrix
+
+
+def sampled_capacitance(matrix, side):
+    """Capacitance of a side's banks that holds the sampled charge, in fF."""
+    sampled = 0.0
+    for bank in range(BANKS):
+        row = matrix[f"t{bank}{side}"]
+        shorted = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank) + row[f"x{side}"]
+        sampled += row[f"t{bank}{side}"] - shorted
+    return sampled
 
 
 def core_parameters(matrix):
@@ -204,9 +232,8 @@ def core_parameters(matrix):
             parasitic = row[top] - sum(row[net] for net in plates) - same_side - row[f"x{side}"] - dummy
             lines.append(f"parasitic_ff {side} {bank} {parasitic:.4f}")
         row = matrix[f"x{side}"]
-        banks = sum(row[f"t{bank}{side}"] for bank in range(BANKS))
         compensation = {net: row[net] for net in plates}
-        node = row[f"x{side}"] - banks - sum(compensation.values())
+        node = row["shared"] - sampled_capacitance(matrix, side) - sum(compensation.values())
         lines.append(f"node_ff {side} {node:.4f}")
         for net in compensation_sizes():
             if net.endswith(side):
@@ -241,16 +268,7 @@ def converter_pedestals(cycle, matrix):
     after share and referred to the input through the capacitance ratio of
     each side.
     """
-    ratio = []
-    for side in SIDES:
-        sampled = 0.0
-        for bank in range(BANKS):
-            row = matrix[f"t{bank}{side}"]
-            shorted = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank) + row[f"x{side}"]
-            sampled += row[f"t{bank}{side}"] - shorted
-        row = matrix[f"x{side}"]
-        fixed = row[f"x{side}"] - sum(row[f"t{bank}{side}"] for bank in range(BANKS))
-        ratio.append(sampled / (sampled + fixed))
+    ratio = [sampled_capacitance(matrix, side) / matrix[f"x{side}"]["shared"] for side in SIDES]
     mean_ratio = sum(ratio) / 2
     say(f"core: xp and xn take {ratio[0]:.4f} and {ratio[1]:.4f} of the sampled charge")
 

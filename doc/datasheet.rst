@@ -394,17 +394,17 @@ A buck converter's frequency drifts with load and temperature, so what matters i
    * - 4-tap
      - 1000 kHz
      - 43.11 dB (at 999.98 kHz)
-     - 964.2 to 1022.4 kHz
+     - 963.1 to 1021.0 kHz
      - -3.6 % to +2.2 %
    * - filter A
      - 400.0 kHz
      - at least 54.25 dB (at 399.96 kHz, under half an LSB)
-     - 381.6 to 418.7 kHz
+     - 381.7 to 417.9 kHz
      - -4.6 % to +4.7 %
    * - filter B
      - 258.9 kHz
      - 51.24 dB (at 258.96 kHz)
-     - 251.8 to 265.1 kHz
+     - 251.4 to 265.1 kHz
      - -2.7 % to +2.4 %
 
 The 4-tap notch of the model is deepest near 990 kHz rather than at 1 MHz, because the tap delays fall with the tap index as fewer banks load the source, which shortens the tap spacing. The band of one part at typical is not a guarantee for the corners and mismatch. The rows of the specification hold the 4-tap notch at exactly 1 MHz, at every corner.

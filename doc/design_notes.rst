@@ -163,3 +163,9 @@ Comparator noise estimate
 
 Dummy unit in the parameter file
    The model refused a dummy unit of zero capacitance. A dummy's bottom plate sits on vss like the parasitic, so the bench takes it as the mean of its bank's other units and leaves the rest of the fixed capacitance as the bank's parasitic.
+
+Model gain short of the transistors
+   With its parameters from the capacitance matrix of the core at hold, the model read 0.5 % less gain than the transistor converter at typical and 1 % less at fast_hot, 2 codes near full scale. A converter run that saved xp and xn showed the sampled xp - xn after share (0.9072 V/V and 1.3 mV) and the DAC steps within 0.2 % of what the cycle decks measured, and the comparator's decisions bounded its offset to +1.09 to +1.25 mV, against +1.165 mV measured. The missing capacitance was the channel of the 32 closed share switches, which the hold-state matrix cannot see and which the DAC's steps divide into, about 0.6 % of the node. The bench now drives xp and xn once more with share closed and takes the node's total from that run. Agreement then reads 0 to 1 LSB at typical and fast_hot on the same runs, and 1 to 2 LSB at slow_cold.
+
+Pedestal counted twice
+   The agreement bench first gave the model the converter's threshold as found at its input, which holds the sampler's pedestal at zero input (about 2 mV at typical) as well as the comparator's offset, while the model added the pedestal as well. The bench now reads xp - xn at the threshold input, without the trim code's kick because the model has no trim capacitors, and gives the model that.

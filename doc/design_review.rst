@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows, and findings 23 to 25 from building the model and its agreement bench. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
+The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows, and findings 23 to 26 from building the model and its agreement bench. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +150,11 @@ Second review and later cases
      - serious
      - The model takes the pedestal of the whole converter at the corner with the banks opening tap by tap as in 4-tap mode, read from xp - xn after share at three levels. Mode 0, where every bank opens at one edge, then has about 0.2 % of gain that the model leaves out.
      - model_agreement; the no-filter rows on the model
+   * - 26
+     - The capacitance matrix of the core at hold leaves out the channels of the closed share switches, about 0.6 % of the node that the DAC steps divide into, so a model built from it has 0.5 to 1 % less gain than the transistors.
+     - serious
+     - The model bench drives xp and xn again with share closed and takes the node's total from that run, and refers the measured pedestal to the input through the same total.
+     - model_agreement
 
 Results of the covering runs
 ----------------------------

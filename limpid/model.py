@@ -43,7 +43,7 @@ PHASES_DEG = (0.0, 90.0, 180.0, 270.0)
 # Ramps run past both ends of the range, so that codes 0 and 511 collect
 # the overrange and every inner code sees the whole of its width.
 RAMP_SPAN_V = 1.02 * 2 * FULL_SCALE_V
-FIGURE_HITS = 12
+FIGURE_HITS = 24
 RECORD_HITS = 64
 
 SNDR_RECORD = 256

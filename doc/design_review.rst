@@ -360,7 +360,7 @@ From the extracted core (``signoff run signoff/cdac_core.toml``, and ``signoff s
      - 6.58
      - 0.16
 
-The drawn core measures 234.76 by 160.44 um (0.0377 mm2, against 0.04 mm2), with zero DRC errors in the kit's deck and an LVS match. The worst bank-to-bank top-plate coupling is 0.51 fF, 0.16 % of a bank (against 0.2 %).
+The drawn core measures 234.42 by 160.44 um (0.0376 mm2, against 0.04 mm2), with zero DRC errors in the kit's deck and an LVS match. The worst bank-to-bank top-plate coupling is 0.51 fF, 0.16 % of a bank (against 0.2 %).
 
 Converter
 ^^^^^^^^^

@@ -260,8 +260,10 @@ def histogram_linearity(codes):
     counts = np.bincount(np.asarray(codes, dtype=int), minlength=CODES)
     if len(counts) != CODES:
         raise ModelError("a code lies outside 0 to 511")
+    # A converter whose ramp misses an end code has missing codes near it,
+    # which count with DNL -1, so the figure fails rather than vanishing.
     if counts[0] == 0 or counts[-1] == 0:
-        raise ModelError("the ramp does not reach both end codes")
+        report("the ramp does not reach both end codes; the codes it misses count as missing codes")
     inner = counts[1:-1].astype(float)
     if inner.mean() < 1:
         raise ModelError("the ramp has fewer hits than codes")

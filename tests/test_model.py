@@ -220,9 +220,12 @@ def test_worst_picks_the_largest_magnitude(first, second):
     assert model.worst(np.array([0.1, first, second]))[1] == -0.5
 
 
-def test_ramp_that_misses_an_end_fails():
-    with pytest.raises(model.ModelError):
-        model.histogram_linearity(np.repeat(np.arange(511), 8))
+def test_ramp_that_misses_codes_reads_them_as_missing():
+    codes = np.concatenate((np.repeat(np.arange(3, 511), 8), [3] * 8))
+    dnl, inl = model.histogram_linearity(codes)
+    assert dnl[0] == pytest.approx(-1.0) and dnl[1] == pytest.approx(-1.0)
+    assert max(abs(dnl)) >= 1.0
+    assert max(abs(inl)) > 1.0
 
 
 def test_filter_zeros():

@@ -169,3 +169,6 @@ Model gain short of the transistors
 
 Pedestal counted twice
    The agreement bench first gave the model the converter's threshold as found at its input, which holds the sampler's pedestal at zero input (about 2 mV at typical) as well as the comparator's offset, while the model added the pedestal as well. The bench now reads xp - xn at the threshold input, without the trim code's kick because the model has no trim capacitors, and gives the model that.
+
+Planted sampler slip not counted as caught
+   In CI on commit 48f05df the slipped sampler (inner NMOS at 18 um) drooped so much that in 13 of the 24 model runs the ramp never reached code 0 or 511, and the model refused to give DNL and INL, so signoff did not count the slip as caught. A ramp that misses codes now counts them as missing codes (DNL -1), so such a converter fails its rows with a figure. The whole CI run has not been repeated since.

@@ -76,12 +76,12 @@ def corner_offset(folder, header, netlist, code):
         cycle.close()
 
 
-def corner_pedestals(folder, header, netlist, matrix):
-    """The converter's own pedestals at the corner, with the banks opening tap by tap."""
+def corner_pedestals(folder, header, netlist, matrix, vref):
+    """The converter's own node totals and pedestals at the corner, with the banks opening tap by tap."""
     temperature, vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM"))
     cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
     try:
-        return model_bench.converter_pedestals(cycle, matrix)
+        return model_bench.converter_pedestals(cycle, matrix, vref)
     finally:
         cycle.close()
 
@@ -127,7 +127,7 @@ def main():
         say(f"search found code {code}")
         offset = corner_offset(folder, header, netlist, code)
         matrix = model_bench.core_capacitances(folder, header, netlist)
-        pedestals = corner_pedestals(folder, header, netlist, matrix)
+        totals, pedestals = corner_pedestals(folder, header, netlist, matrix, vref)
 
         # convert on transistors with that code
         inputs, transistor = transistor_codes(folder, header, netlist, code)
@@ -135,7 +135,7 @@ def main():
 
         # give the model this run's blocks and the converter's own offset
         lines = [f"# model parameters, corner {corner}, seed {seed}", f"vref_v {vref:g}", f"vcm_v {vcm:g}"]
-        lines += model_bench.core_parameters(matrix)
+        lines += model_bench.core_parameters(matrix, totals)
         lines += [f"injection_mv {level:+.4f} {step:+.4f}" for level, step in pedestals]
         noise = model_bench.comparator_noise(folder, header, netlist)
         lines += [f"offset_mv {offset:.4f}", f"noise_mv {noise:.4f}", f"noise_seed {int(seed) + 1}"]

@@ -32,7 +32,8 @@ Vdiff diff 0 pwl(0 {level1}
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
 
-.tran 10n {first + 8 * conversion}
+* start from every node at 0 V, without an operating point (see the harness)
+.tran 10n {first + 8 * conversion} uic
 
 .control
 set num_threads=1

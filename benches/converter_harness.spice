@@ -1,7 +1,17 @@
 * converter testbench harness
 
-* Give every node 1 TOhm to ground, because the operating point of the whole
-* converter does not converge without it. It moves a held bank by under 0.01 LSB.
+* The converter decks start from every node at 0 V (.tran ... uic), with the
+* supplies and pins on from time zero and reset held low until 400 ns. Before
+* the sequencer's first edge every bank, xp and xn hang on off switches, and
+* ngspice reached that operating point only through its transient fallback,
+* which failed outright at fast_hot with mismatch. The trim and pedestal decks
+* of the model and agreement benches drive this harness from sources that start
+* with every bank tracking and eq closed, and keep their operating point.
+
+* Give every node 1 TOhm to ground. Without it a 4-tap conversion deck stopped
+* at 11.4 us with a timestep too small (typical, extracted core). It moves the
+* converter's pedestal by 0.03 mV at +/-0.9 V (model bench, typical) and a held
+* bank by under 0.01 LSB over the longest hold.
 .option rshunt=1e12
 
 * supplies

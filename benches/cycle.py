@@ -18,7 +18,14 @@ SHARE = 225e-9
 CLOCK_RISE = 350e-9
 CLOCK_FALL = 475e-9
 DECISION_READ = 470e-9
-SHARED_READ = 340e-9
+SHARED_READ = 285e-9
+
+# The largest bit of each side may fall after share is read, while the
+# comparator rests, and its step on xp and xn is read before the comparator's
+# clock rises.
+STEP_AT = 290e-9
+STEP_AFTER = 345e-9
+STEP_PLATES = ("dac_pa7", "dac_na7")
 
 # Tap of each bank in 4-tap mode, bank 0 first, as the drawn core's placement
 # gives it (layout/cdac_core.py --tables)
@@ -95,7 +102,9 @@ class Cycle:
         track_sources = "\n".join(f"Vtrack{tap} track_tap{tap} 0 pwl(0 {{vdd}} {edge:g} {{vdd}} {edge + 1e-9:g} 0)"
                                    for tap, edge in enumerate(edges))
         tracks = "\n".join(f"Rtrack{bank} track_tap{tap} track{bank} 1" for bank, tap in enumerate(taps))
-        plates = "\n".join([f"V{net} {net} 0 {{vdd}}" for net in HIGH_PLATES] + [f"V{net} {net} 0 0" for net in LOW_PLATES])
+        # The stepped plates are pulses that stay high until shared_and_step alters them.
+        plates = "\n".join([f"V{net} {net} 0 pulse({{vdd}} {{vdd}} 0 1n 1n 1 2)" if net in STEP_PLATES else f"V{net} {net} 0 {{vdd}}"
+                            for net in HIGH_PLATES] + [f"V{net} {net} 0 0" for net in LOW_PLATES])
         delay = self.delay
         controls = CONTROLS.format(open=OPEN + delay, open_edge=OPEN + delay + 1e-9, share=SHARE + delay, share_edge=SHARE + delay + 1e-9,
                                    rise=CLOCK_RISE + delay, rise_edge=CLOCK_RISE + delay + 1e-9, fall=CLOCK_FALL + delay,
@@ -158,19 +167,35 @@ class Cycle:
 
     def shared(self, differential_v, code=0):
         """Input held and xp - xn after share, in volts, before the first decision."""
+        held, shared, _ = self.run_shared(differential_v, code, False)
+        return held, shared
+
+    def shared_and_step(self, differential_v):
+        """As shared, with code 0, and then the fall of xp and of xn, in volts, when bit 7a of each side leaves vref."""
+        return self.run_shared(differential_v, 0, True)
+
+    def run_shared(self, differential_v, code, step):
         lines = [f"alter vsp dc={self.vcm + differential_v / 2:.9g}", f"alter vsn dc={self.vcm - differential_v / 2:.9g}"]
         lines += [f"alter vtrim{4 - index} dc={level * self.vdd:g}" for index, level in enumerate(pins(code))]
-        lines.append(f"tran 1n {SHARED_READ + self.delay + 5e-9:g} 0 10n")
         measures = {"input_p": ("v(vinp)", OPEN - 5e-9), "input_n": ("v(vinn)", OPEN - 5e-9),
                     "plate_p": ("v(xadc.xp)", SHARED_READ + self.delay), "plate_n": ("v(xadc.xn)", SHARED_READ + self.delay)}
+        stop = SHARED_READ
+        if step:
+            lines += [f"alter @v{net}[pulse] = [ {self.vdd:g} 0 {STEP_AT + self.delay:g} 1e-09 1e-09 1 2 ]" for net in STEP_PLATES]
+            measures.update({"stepped_p": ("v(xadc.xp)", STEP_AFTER + self.delay), "stepped_n": ("v(xadc.xn)", STEP_AFTER + self.delay)})
+            stop = STEP_AFTER
+        lines.append(f"tran 1n {stop + self.delay + 2e-9:g} 0 10n")
         lines += [f"meas tran {name} find {what} at={time:g}" for name, (what, time) in measures.items()]
         lines.append("destroy all")
+        if step:
+            lines += [f"alter @v{net}[pulse] = [ {self.vdd:g} {self.vdd:g} 0 1e-09 1e-09 1 2 ]" for net in STEP_PLATES]
         output = self.command("\n".join(lines))
         values = {name.lower(): value for name, value in VALUE.findall(output)}
         try:
             values = {name: float(values[name]) for name in measures}
         except (KeyError, ValueError) as missing:
             raise CycleError(f"{self.name}: no value for {missing}; see {self.log.name}") from missing
-        return values["input_p"] - values["input_n"], values["plate_p"] - values["plate_n"]
+        steps = (values["plate_p"] - values["stepped_p"], values["plate_n"] - values["stepped_n"]) if step else None
+        return values["input_p"] - values["input_n"], values["plate_p"] - values["plate_n"], steps
 
 

@@ -19,7 +19,8 @@ Bdiff diff 0 V = time < {hop} ? {dc} : (time < {hop + conversion} ? {-dc} :
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
 
-.tran 10n {first + 6 * conversion}
+* start from every node at 0 V, without an operating point (see the harness)
+.tran 10n {first + 6 * conversion} uic
 
 .control
 set num_threads=1

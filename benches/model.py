@@ -98,6 +98,12 @@ class BenchError(RuntimeError):
     pass
 
 
+def children_cpu():
+    """CPU seconds of the finished child processes so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def say(text):
     print(f"model: {text}", flush=True)
 
@@ -179,23 +185,6 @@ def core_capacitances(folder, header, netlist):
             row[node] = -value if node == driven else value
         matrix[driven] = row
 
-    # Drive xp and xn again with share closed and the top plates left to it,
-    # because the closed share switches add their channels to the node that
-    # the DAC steps divide into.
-    probes = [f"V_{node} {node} 0 dc {levels.get(node, '{vcm}')} ac 0" for node in ["xp", "xn"] + plates]
-    steps = []
-    for driven in ("xp", "xn"):
-        steps += [f"* drive {driven} with share closed", f"alter v_{driven} ac = 1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
-                  f"wrdata shared_{driven}.txt imag(v_{driven}#branch)", f"alter v_{driven} ac = 0", "destroy all"]
-    deck = folder / "shared_capacitance.sp"
-    deck.write_text(CAPACITANCE_DECK.format(
-        header=header, netlist=probed, probes="\n".join(probes), tracks=" ".join(["track"] * BANKS),
-        plates=" ".join(plates), tops=" ".join(tops), steps="\n".join(steps)).replace("Vshare share 0 0", "Vshare share 0 {vdd}"))
-    run_ngspice(deck, folder)
-    for side in SIDES:
-        table = read_wrdata(folder / f"shared_x{side}.txt")
-        column = list(table)[1]
-        matrix[f"x{side}"]["shared"] = -float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
     return matrix
 
 
@@ -209,8 +198,12 @@ def sampled_capacitance(matrix, side):
     return sampled
 
 
-def core_parameters(matrix):
-    """Units, sampled parasitic, node capacitance and compensation from the capacitance matrix."""
+def core_parameters(matrix, totals):
+    """Units, sampled parasitic, node capacitance and compensation from the capacitance matrix.
+
+    The node capacitance is what is left of each side's total, as the DAC's
+    largest step measured it, after the banks and the compensation capacitors.
+    """
     lines = []
     for side in SIDES:
         plates = bottom_plate_nets(side)
@@ -233,7 +226,7 @@ def core_parameters(matrix):
             lines.append(f"parasitic_ff {side} {bank} {parasitic:.4f}")
         row = matrix[f"x{side}"]
         compensation = {net: row[net] for net in plates}
-        node = row["shared"] - sampled_capacitance(matrix, side) - sum(compensation.values())
+        node = totals[side] - sampled_capacitance(matrix, side) - sum(compensation.values())
         lines.append(f"node_ff {side} {node:.4f}")
         for net in compensation_sizes():
             if net.endswith(side):
@@ -259,25 +252,43 @@ def comparator_noise(folder, header, netlist):
     return float(np.median(white)) * math.sqrt(1 / (2 * INTEGRATION_WINDOW_S)) * 1e3
 
 
-def converter_pedestals(cycle, matrix):
-    """Differential pedestal of the converter at each input level, in mV.
+def converter_pedestals(cycle, matrix, vref):
+    """Capacitance of xp and of xn with share closed, in fF, and the differential pedestal at each input level, in mV.
 
     The banks open tap by tap as in 4-tap mode, through the converter's own
     drivers and routes, so the pedestal holds the layout's coupling and the
     input's loading as well as the switches' charge. It is read from xp - xn
     after share and referred to the input through the capacitance ratio of
     each side.
+
+    Each side's total is what bit 7a switches over the fraction of vref that
+    reaches its node when it leaves vref after share at zero input. A
+    small-signal matrix at vcm cannot give this total: the closed share
+    switches' channels and the other junctions on the node change with its
+    level, by about 0.4 % of the total over the step at slow_cold.
     """
-    ratio = [sampled_capacitance(matrix, side) / matrix[f"x{side}"]["shared"] for side in SIDES]
+    runs = {level: (cycle.shared_and_step(level) if level == 0.0 else cycle.shared(level) + (None,))
+            for level in INJECTION_LEVELS_V}
+    steps = runs[0.0][2]
+    totals = {}
+    for side, step in zip(SIDES, steps):
+        net = f"bp7a{side}"
+        switched = sum(matrix[f"t{bank}{side}"][net] for bank in range(BANKS)) + matrix[f"x{side}"][net]
+        if not 0.1 * vref < step < vref:
+            raise BenchError(f"bit 7a of side {side} moves x{side} by {step * 1e3:.3f} mV")
+        totals[side] = vref * switched / step
+    say("converter: bit 7a steps xp by {:.3f} mV and xn by {:.3f} mV, totals {:.1f} and {:.1f} fF".format(
+        steps[0] * 1e3, steps[1] * 1e3, totals["p"], totals["n"]))
+
+    ratio = [sampled_capacitance(matrix, side) / totals[side] for side in SIDES]
     mean_ratio = sum(ratio) / 2
     say(f"core: xp and xn take {ratio[0]:.4f} and {ratio[1]:.4f} of the sampled charge")
-
     pedestals = []
     for level in INJECTION_LEVELS_V:
-        held, shared = cycle.shared(level)
+        held, shared, _ = runs[level]
         pedestals.append((held, (shared / mean_ratio - held) * 1e3))
     say("converter: pedestals " + ", ".join(f"{step:+.3f} mV at {level:+.3f} V" for level, step in pedestals))
-    return pedestals
+    return totals, pedestals
 
 
 def inline_includes(text):
@@ -346,15 +357,19 @@ def main():
     try:
         # measure the core's capacitances
         lines = [f"# model parameters, corner {corner}, seed {seed}", f"vref_v {vref:g}", f"vcm_v {vcm:g}"]
+        spent = {}
+        mark = children_cpu()
         matrix = core_capacitances(folder, header, netlist)
-        lines += core_parameters(matrix)
         say("core: capacitances read from the extracted core at hold")
+        spent["core"], mark = children_cpu() - mark, children_cpu()
         temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
         cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
         try:
-            pedestals = converter_pedestals(cycle, matrix)
+            totals, pedestals = converter_pedestals(cycle, matrix, vref)
         finally:
             cycle.close()
+        lines += core_parameters(matrix, totals)
+        spent["converter"], mark = children_cpu() - mark, children_cpu()
         lines += [f"injection_mv {level:+.4f} {step:+.4f}" for level, step in pedestals]
 
         # trim the comparator and measure its offset at the corner
@@ -363,24 +378,27 @@ def main():
         code = comparator_trim.trim_search(trim)
         before, after, step = comparator_trim.corner_measurements(trim, code)
         say(f"comparator: code {code}, offset {before:+.3f} mV before and {after:+.3f} mV after trim")
+        spent["trim"], mark = children_cpu() - mark, children_cpu()
         noise = comparator_noise(folder, header, netlist)
         say(f"comparator: {noise:.3f} mV rms input-referred noise, a .noise estimate")
+        spent["noise"], mark = children_cpu() - mark, children_cpu()
         lines += [f"offset_mv {after:.4f}", f"noise_mv {noise:.4f}", f"noise_seed {int(seed) + 1}"]
 
         # measure the sampler
         lines += sampler_parameters(folder / "sampler", header)
+        spent["sampler"], mark = children_cpu() - mark, children_cpu()
         parameters = folder / "model_parameters.txt"
         parameters.write_text("\n".join(lines) + "\n")
         say(f"parameters written to {parameters}")
 
         # run the model
         figures = model_figures(parameters, folder / "model")
+        spent["model"] = children_cpu() - mark
     except (BenchError, CycleError, MeasurementError, comparator_trim.SimulationError, comparator_trim.TrimError, OSError, ValueError) as problem:
         say(f"FAILED: {problem}")
         return 1
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"simulators used {used.ru_utime + used.ru_stime:.1f} s of CPU")
+    say(f"simulators used {children_cpu():.1f} s of CPU: " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in spent.items()))
     print(f"comparator_noise_mv = {noise:.4f}")
     print(f"comparator_offset_after_mv = {after:.4f}")
     for name, value in figures.items():

@@ -14,7 +14,8 @@ Bdiff diff 0 V = 0.8 * sin(2 * pi * 62.5e3 * (time - {first}) + pi / 4)
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
 
-.tran 10n {first + 6 * conversion}
+* start from every node at 0 V, without an operating point (see the harness)
+.tran 10n {first + 6 * conversion} uic
 
 .control
 set num_threads=1

@@ -20,7 +20,8 @@ Bdiff diff 0 V = {amplitude} * sin(2 * pi * {tone} * (time - {first}) + 0.3)
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
 
-.tran 10n {first + records * conversion}
+* start from every node at 0 V, without an operating point (see the harness)
+.tran 10n {first + records * conversion} uic
 
 .control
 set num_threads=1

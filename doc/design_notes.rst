@@ -82,7 +82,7 @@ Whole converter
 ---------------
 
 Operating point of the whole converter
-   Dynamic gmin stepping, true gmin stepping and source stepping all failed on the assembled converter, although every block converged on its own bench. The converter benches give every node 1 TOhm to ground (``.option rshunt=1e12``). On a held bank of 320 fF at 1 V this moves the held value by under 0.01 LSB over the longest hold.
+   Dynamic gmin stepping, true gmin stepping and source stepping all failed on the assembled converter, although every block converged on its own bench. The converter benches give every node 1 TOhm to ground (``.option rshunt=1e12``). On a held bank of 320 fF at 1 V this moves the held value by under 0.01 LSB over the longest hold. Once the converter decks started without an operating point (Operating point before reset), a 4-tap convert run at typical without ``rshunt`` stopped at 11.4 us with a timestep too small, so it stays; it moves the converter's pedestal by 0.03 mV at +/-0.9 V (model bench, typical, with and without it).
 
 Run time of a conversion
    The first converter run had not finished eight 4-tap conversions after 10 minutes. ngspice limits the largest step to the print step, which was 0.5 ns, and it lowers trtol to 1 whenever XSPICE devices are present. The decks now print at 10 ns and set ``xtrtol=7``, which halved the run time. A looser reltol (1e-3) halved it again but moved a code by one, so reltol stays at 1e-4.
@@ -94,7 +94,7 @@ Timestep failures at slow_cold
    The 100 fF did not cure the 1 MHz tone at slow_cold, which still stopped at 24.2 us. Runs of the same deck with 300 fF and 1 pF on vref, with gmin of 1e-11, with trapezoidal integration, with looser abstol and vntol, with a 1 ns largest step, and with 0.1 fF from every node to ground all stopped too, at 4 to 21 us, each a few ns after a clock edge. A run that saved every node showed vref steady to a few nV when it stopped, while 16 track buffers switched together and the bootstrap nodes of the samplers and the share switch sat up to 0.67 V below vss, with their junctions forward-biased (design review, finding 10). Only a capacitance of 1 fF from every node to ground (``cshunt``) let the run finish: 40.8 dB at slow_cold. The converter benches now set it. It also lands on the inner node of each MIM unit, which the DAC does not switch, so the gain of the converter benches rose by about 5 % (codes 10 to 507 in place of 22 to 495 for the same eight inputs at typical) and their line fit from 0.056 to 0.41 to 0.49 LSB. The tone run at slow_cold, started before this change, stopped at 91.6 us of its 208.6 us. The cause in the circuit was the bootstrap nodes that left the rails (design review, finding 10). With the transmission-gate samplers no bench sets ``cshunt``, and the converter benches finish at every corner on the extracted core.
 
 Operating point before reset
-   The converter benches still reach their operating point only through ngspice's transient fallback at typical and fast_hot. Three attempts changed nothing: nodesets of vcm on xp, xn and all 32 top plates (7,234 in place of 7,862 iterations, still falling back), ``.ic`` and ``.nodeset`` on the comparator's set-reset latch, and the bridges' undefined level at 0, vdd/2 and vdd, which gave the same 7,862 iterations, so the sequencer's outputs read low at the operating point whatever that level. The operating point alone costs about 65 CPU-seconds of a run. The agreement bench's trim decks drive the same converter from sources that start with every bank tracking and eq closed, and they converge at once, so the cause is the hold state before the first clock edge (every bank, xp and xn on off switches). In CI on commit 48f05df the agreement bench's conversions at fast_hot, sample 1, failed even the transient fallback ("Too many iterations without convergence") and gave no figure. Not mended.
+   The converter benches still reach their operating point only through ngspice's transient fallback at typical and fast_hot. Three attempts changed nothing: nodesets of vcm on xp, xn and all 32 top plates (7,234 in place of 7,862 iterations, still falling back), ``.ic`` and ``.nodeset`` on the comparator's set-reset latch, and the bridges' undefined level at 0, vdd/2 and vdd, which gave the same 7,862 iterations, so the sequencer's outputs read low at the operating point whatever that level. The operating point alone costs about 65 CPU-seconds of a run. The agreement bench's trim decks drive the same converter from sources that start with every bank tracking and eq closed, and they converge at once, so the cause is the hold state before the first clock edge (every bank, xp and xn on off switches). In CI on commit 48f05df the agreement bench's conversions at fast_hot, sample 1, failed even the transient fallback ("Too many iterations without convergence") and gave no figure. Mended by skipping the operating point: the converter decks now start every node at 0 V (``.tran ... uic``) with the supplies on and reset low, which is a power-up. The fast_hot sample 1 conversions then ran (agreement 1 LSB), and eight 4-tap conversions at typical gave the same codes and figures as before in 810 in place of 1,069 CPU-seconds (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1`` and ``agreement --corner fast_hot --samples 2``, outside CI).
 
 Where a conversion's time goes
    Eight 4-tap conversions on the extracted core take 1,069 CPU-seconds at typical (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1``). Of the 22,974 timepoints, 86 % lie within 30 ns of a clock edge, about 70 at each falling edge (share, the comparator's evaluation) and 90 at each rising edge (the bottom plates and the track lines). A two-conversion run spent 229 of 282 s of its transient in device evaluation, 28,640 Newton iterations for 811 PSP devices (526 of them in the extracted core, whose wide devices extract finger by finger), about 10 us a device evaluation. A quarter of the timepoints are rejected by the truncation-error test: ``itl4=30`` and ``bypass=1`` each gave the identical 28,640 iterations and 7,686 timepoints. Drawing the outer and inner switches as single fingers would remove 224 devices (28 % of the converter's), but the sampler rows are drawn for fingers of at most 4 um, so that needs a new sampler strip, which has not been tried.
@@ -156,7 +156,10 @@ Small bits without compensation
    The compensation capacitors serve bits 7 to 3 only (bits 2 to 0 would need capacitors under 2 fF), so bits 2 to 0 are about 4.5 % light against the rest. The model shows it as a DNL of up to 0.46 LSB at the transitions of bit 3 and 4 and an INL of up to 0.58 LSB near the ends of the range (64 hits a code, ``make linearity``), inside the limits of 0.7 and 1.0 LSB.
 
 DNL from a short ramp
-   With 8 hits a code in the model bench's ramp, the worst DNL read 0.64 to 0.76 LSB at typical, where 64 hits give 0.455 LSB, because a code's count moves by one or two hits with the comparator noise. The ramp now takes 16 hits a code, which costs about 27 CPU-seconds more a run.
+   With 8 hits a code in the model bench's ramp, the worst DNL read 0.64 to 0.76 LSB at typical, where 64 hits give 0.455 LSB, because a code's count moves by one or two hits with the comparator noise. The ramp then took 24 hits a code.
+
+DNL from a noisy ramp
+   After the node totals came from the DAC's step, the worst DNL of the model at slow_cold, sample 4, read 0.701 LSB against 0.570 before, for a change of 0.4 % in the node's total, and the worst DNL of the 24 runs spread from 0.54 to 0.70 LSB. A code's width at 24 hits moves by one or two hits with the comparator's noise (0.7 mV rms at slow_cold, 0.2 LSB), about 0.1 LSB of random error in each of 2,040 widths, and the worst of them read the noise. The same parameters without the noise gave 0.369 LSB, the same in all four modes. DNL and INL are static figures: a transition lies where the codes above and below it are equally likely, which noise of zero mean does not move, so more hits would approach the noise-free figure. The ramps of the DNL and INL rows and of ``make linearity`` now run without the comparator's noise; the rejection and SNDR records keep it. Over the 24 parameter files of a model run at every corner (``signoff sim signoff/limpid_sar.toml model --corner typical,slow_cold,fast_hot --samples 8``, outside CI, the figures recomputed with ``python3 -m limpid.model figures``) the DNL reads 0.326 to 0.385 LSB and the INL 0.573 to 0.623 LSB.
 
 Comparator noise estimate
    The first estimate divided the preamplifier's output noise, integrated over its whole band up to 10 GHz, by its gain, and read 6.1 mV. That band is far wider than the integration window of a StrongARM. The bench now takes the input-referred density where it is white (10 MHz to 1 GHz, about 20 nV per root hertz at typical) with the clock at half the supply, so that the pair runs between its precharge loads, over the noise bandwidth 1/(2T) of a 1 ns window: 0.46 mV at typical. It is labelled as a .noise estimate.
@@ -166,6 +169,9 @@ Dummy unit in the parameter file
 
 Model gain short of the transistors
    With its parameters from the capacitance matrix of the core at hold, the model read 0.5 % less gain than the transistor converter at typical and 1 % less at fast_hot, 2 codes near full scale. A converter run that saved xp and xn showed the sampled xp - xn after share (0.9072 V/V and 1.3 mV) and the DAC steps within 0.2 % of what the cycle decks measured, and the comparator's decisions bounded its offset to +1.09 to +1.25 mV, against +1.165 mV measured. The missing capacitance was the channel of the 32 closed share switches, which the hold-state matrix cannot see and which the DAC's steps divide into, about 0.6 % of the node. The bench now drives xp and xn once more with share closed and takes the node's total from that run. Agreement then reads 0 to 1 LSB at typical and fast_hot on the same runs, and 1 to 2 LSB at slow_cold.
+
+Model gain at slow_cold
+   With the node's total from an AC run with share closed, the model still read 2 codes under the transistors at +0.81 V at slow_cold (CI on commit 48f05df). A deck of the whole converter that let bit 7a of each side leave vref after share showed why: xp fell by 205.4 mV on transistors against 206.2 mV from the AC total at slow_cold (0.4 %), and by 203.86 against 203.80 mV at typical. The channels of the closed share switches and the node's junctions change over a step of 0.2 V, most at slow_cold, where the share gates have the least overdrive. The model bench now takes each side's total from that step, read in the same run as the zero-input pedestal, and the agreement runs read 1 and 1 LSB at slow_cold and at typical (``signoff sim signoff/limpid_sar.toml agreement --corner slow_cold,typical --samples 2``, outside CI, with the step in a run of its own).
 
 Pedestal counted twice
    The agreement bench first gave the model the converter's threshold as found at its input, which holds the sampler's pedestal at zero input (about 2 mV at typical) as well as the comparator's offset, while the model added the pedestal as well. The bench now reads xp - xn at the threshold input, without the trim code's kick because the model has no trim capacitors, and gives the model that.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows, and findings 23 to 26 from building the model and its agreement bench. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
+The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows, and findings 23 to 27 from building the model and its agreement bench. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,12 @@ Second review and later cases
    * - 26
      - The capacitance matrix of the core at hold leaves out the channels of the closed share switches, about 0.6 % of the node that the DAC steps divide into, so a model built from it has 0.5 to 1 % less gain than the transistors.
      - serious
-     - The model bench drives xp and xn again with share closed and takes the node's total from that run, and refers the measured pedestal to the input through the same total.
+     - The model bench drove xp and xn again with share closed and took the node's total from that AC run, and referred the measured pedestal to the input through the same total. Finding 27 replaced that run.
+     - model_agreement
+   * - 27
+     - The channels of the closed share switches and the junctions on xp and xn change with the node's level, so a small-signal total at vcm is not what a DAC step of 0.2 V divides into: at slow_cold bit 7a moves xp by 205.5 mV on transistors against 206.2 mV from the AC total, 0.4 % of gain, and the model read 2 codes low near full scale.
+     - serious
+     - The model bench lets bit 7a of each side leave vref after share on the whole converter, at zero input in the same run that reads the zero-input pedestal, and takes each side's total as the capacitance that the bit switches over the fraction of vref that reaches the node. The pedestal is referred to the input through that total.
      - model_agreement
 
 Results of the covering runs
@@ -411,7 +416,7 @@ From the converter with the sequencer through d_cosim and the drawn core as extr
      - +0.74
      - 255.9
 
-The eight inputs are -0.79, -0.55, -0.31, -0.08, +0.13, +0.37, +0.60 and +0.81 V (or -0.88 and +0.88 V at the ends). No code at +/-0.88 V reaches 0 or 511, and the gain stays within +/-1 % in every mode at every corner with the compensation at 4.5 % of each large bit. The runs at slow_cold found their operating point directly; those at typical and fast_hot needed ngspice's transient fallback, which signoff/pending lists.
+The eight inputs are -0.79, -0.55, -0.31, -0.08, +0.13, +0.37, +0.60 and +0.81 V (or -0.88 and +0.88 V at the ends). No code at +/-0.88 V reaches 0 or 511, and the gain stays within +/-1 % in every mode at every corner with the compensation at 4.5 % of each large bit. The runs at slow_cold found their operating point directly; those at typical and fast_hot needed ngspice's transient fallback. The converter decks have since started from 0 V without an operating point (design notes, Operating point before reset), and these runs have not been repeated.
 
 The tone of finding 3
 ^^^^^^^^^^^^^^^^^^^^^

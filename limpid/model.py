@@ -42,6 +42,13 @@ PHASES_DEG = (0.0, 90.0, 180.0, 270.0)
 
 # Ramps run past both ends of the range, so that codes 0 and 511 collect
 # the overrange and every inner code sees the whole of its width.
+#
+# DNL and INL are static figures: each code transition lies where the codes
+# above and below it are equally likely, so the comparator's noise moves no
+# transition and the ramps run without it. With the noise, 24 hits a code left
+# about 0.1 LSB of random error in each code's width, and the worst of 2,040
+# widths read up to 0.3 LSB above the transitions' own figure (design notes,
+# DNL from a noisy ramp). The noise is judged by the SNDR rows.
 RAMP_SPAN_V = 1.02 * 2 * FULL_SCALE_V
 FIGURE_HITS = 24
 RECORD_HITS = 64
@@ -182,6 +189,18 @@ def read_record(path, count):
     return codes, held
 
 
+def static_parameters(parameters, folder):
+    """A copy of a parameter file without the comparator's noise, for the ramps."""
+    lines = Path(parameters).read_text().splitlines()
+    noise = [index for index, line in enumerate(lines) if line.split()[:1] == ["noise_mv"]]
+    if len(noise) != 1:
+        raise ModelError(f"{parameters} holds {len(noise)} noise_mv lines, not one")
+    lines[noise[0]] = "noise_mv 0"
+    path = Path(folder) / "static_parameters.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run_model(image, parameters, conversions, folder, name):
     """Run the compiled model on a list of conversions; return codes and held values."""
     folder = Path(folder)
@@ -314,11 +333,18 @@ def figures(parameters, folder):
     parts.append(("rejection_a_db", rejection_conversions(2, checked_zero_hz(2))))
     cycles = coherent_cycles(SNDR_RECORD)
     parts.append(("sndr_db", tone_conversions(0, SNDR_RECORD, cycles)))
-    for mode in MODES:
-        parts.append((f"ramp{mode}", ramp_conversions(mode, FIGURE_HITS)))
     conversions = [conversion for _, part in parts for conversion in part]
     report(f"running {len(conversions)} conversions on {parameters}")
     codes, _ = run_model(image, parameters, conversions, folder, "figures")
+
+    # the ramps without the comparator's noise
+    ramps = [(f"ramp{mode}", ramp_conversions(mode, FIGURE_HITS)) for mode in MODES]
+    static = static_parameters(parameters, folder)
+    conversions = [conversion for _, part in ramps for conversion in part]
+    report(f"running {len(conversions)} ramp conversions on {static}")
+    ramp_codes, _ = run_model(image, static, conversions, folder, "ramps")
+    parts += ramps
+    codes = np.concatenate((np.asarray(codes), np.asarray(ramp_codes)))
 
     results = {}
     start = 0
@@ -357,17 +383,18 @@ def header(handle, command, parameters):
 def linearity(parameters, output, folder):
     folder = Path(folder)
     image = compile_model(folder)
+    static = static_parameters(parameters, folder)
     table = {}
     for mode, (label, _) in MODES.items():
         conversions = ramp_conversions(mode, RECORD_HITS)
         report(f"{label}: ramp of {len(conversions)} conversions")
-        codes, _ = run_model(image, parameters, conversions, folder, f"linearity{mode}")
+        codes, _ = run_model(image, static, conversions, folder, f"linearity{mode}")
         table[mode] = histogram_linearity(codes)
 
     with open(output, "w") as handle:
         header(handle, "linearity", parameters)
         handle.write(f"# histogram of a DC ramp, {RECORD_HITS} hits per code on average, "
-                     f"over +/-{RAMP_SPAN_V / 2:.3f} V\n")
+                     f"over +/-{RAMP_SPAN_V / 2:.3f} V, without the comparator's noise\n")
         handle.write(f"# limits of the specification: |DNL| <= {SPEC_DNL_LSB} LSB, |INL| <= {SPEC_INL_LSB} LSB\n")
         for mode, (dnl, inl) in table.items():
             dnl_code, dnl_value = worst(dnl)

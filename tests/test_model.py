@@ -246,3 +246,18 @@ def test_coherent_tone_and_harmonics():
     assert levels[2] == pytest.approx(-40.0, abs=0.01)
     assert spur == pytest.approx(-40.0, abs=0.01)
     assert levels[3] < -100
+
+
+def test_static_parameters_drop_only_the_noise(tmp_path):
+    source = tmp_path / "noisy.txt"
+    source.write_text("vref_v 0.9\nnoise_mv 0.7\nnoise_seed 3\n")
+    static = model.static_parameters(source, tmp_path)
+    assert static.read_text() == "vref_v 0.9\nnoise_mv 0\nnoise_seed 3\n"
+
+
+@pytest.mark.parametrize("text", ["vref_v 0.9\n", "noise_mv 0.7\nnoise_mv 0.5\n"])
+def test_static_parameters_refuse_a_file_without_one_noise_line(tmp_path, text):
+    source = tmp_path / "bad.txt"
+    source.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.static_parameters(source, tmp_path)

@@ -4,12 +4,12 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from limpid.ngspice_pipe import Pipe  # noqa: E402
 from limpid.trim import LARGEST_MAGNITUDE, TrimError, compose, find_threshold, pins, read_decision, search  # noqa: E402
 
 SEARCH_TEMP = 27.0
@@ -103,9 +103,6 @@ Xloadn qn outn vddd 0 sg13g2_buf_1
 """
 
 ERROR = re.compile(r"error|fatal|timestep too small|aborted|failed|no such|not found|can't|cannot|singular", re.I)
-# ngspice falls back from one operating-point method to the next, and says so on the way.
-FALLBACK = re.compile(r"^\s*Warning: (dynamic gmin|true gmin|source) stepping failed", re.I)
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I | re.M)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
@@ -117,49 +114,14 @@ def say(text):
     print(f"comparator_trim: {text}", flush=True)
 
 
-class Session:
-    """One ngspice process on one deck, driven through its pipe."""
+class Session(Pipe):
+    """One ngspice process on one comparator deck."""
 
     def __init__(self, name, deck, folder, temperature, vdd, vcm):
-        self.name, self.temperature, self.vdd, self.vcm = name, temperature, vdd, vcm
-        self.log = open(folder / f"{name}.log", "w")
-        self.steps = 0
+        self.temperature, self.vdd, self.vcm = temperature, vdd, vcm
         self.undecided = 0
         self.checked = False
-        self.process = subprocess.Popen(["ngspice", "-p", str(Path(deck).resolve())], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, cwd=folder, bufsize=1)
-        self.command("set num_threads=1\nsave v(outp) v(outn) v(xp) v(xn) v(vdda)")
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=10)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
-
-    def command(self, text):
-        """Send commands, and return what ngspice printed until an echoed marker."""
-        self.steps += 1
-        marker = f"end of step {self.steps}"
-        self.process.stdin.write(f"{text}\necho {marker}\n")
-        self.process.stdin.flush()
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        else:
-            raise SimulationError(f"{self.name}: ngspice stopped; see {self.log.name}")
-        self.log.flush()
-        bad = [line.strip() for line in lines if ERROR.search(line) and not FALLBACK.match(line) and not line.lstrip().startswith("ngspice")]
-        if bad:
-            raise SimulationError(f"{self.name}: {bad[0]}; see {self.log.name}")
-        return "".join(lines)
+        super().__init__(name, deck, folder, "v(outp) v(outn) v(xp) v(xn) v(vdda)", ERROR, SimulationError)
 
     def run(self, differential_mv, code, stop, measures):
         """Apply the input and trim code, run one transient and return the measured values."""
@@ -176,15 +138,7 @@ class Session:
         temperatures = {float(value) for value in TEMPERATURE.findall(output)}
         if temperatures != {self.temperature}:
             raise SimulationError(f"{self.name}: ngspice ran at {sorted(temperatures)} C, not {self.temperature:g} C")
-        values = {}
-        for name, value in VALUE.findall(output):
-            try:
-                values[name.lower()] = float(value)
-            except ValueError:
-                pass
-        missing = [name for name in measures if name not in values]
-        if missing:
-            raise SimulationError(f"{self.name}: no value for {', '.join(missing)}; see {self.log.name}")
+        values = self.values(output, measures)
         if abs(values["supply"] - self.vdd) > 1e-3:
             raise SimulationError(f"{self.name}: vdda is {values['supply']:.4f} V, not {self.vdd:g} V")
         held = (values["xp_held"] - values["xn_held"]) * 1e3

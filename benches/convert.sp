@@ -32,6 +32,10 @@ Vdiff diff 0 pwl(0 {level1}
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
 
+* KLU solves the converter's matrix in about 13 % less CPU time than Sparse, with
+* the same timepoints and codes (design notes, Where a conversion's time goes)
+.option klu
+
 * start from every node at 0 V, without an operating point (see the harness)
 .tran 10n {first + 8 * conversion} uic
 

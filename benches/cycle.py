@@ -2,9 +2,9 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from limpid.ngspice_pipe import Pipe
 from limpid.trim import pins, read_decision
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,8 +50,6 @@ HIGH_PLATES = [f"dac_{side}a{bit}" for side in "pn" for bit in range(7, 0, -1)]
 LOW_PLATES = [f"dac_{side}b{bit}" for side in "pn" for bit in range(7, 0, -1)] + ["dac_p0", "dac_n0"]
 
 ERROR = re.compile(r"error|fatal|timestep too small|aborted|no such|not found|can't|cannot|singular", re.I)
-FALLBACK = re.compile(r"^\s*Warning: (dynamic gmin|true gmin|source) stepping failed", re.I)
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I | re.M)
 
 
 class CycleError(RuntimeError):
@@ -90,11 +88,11 @@ def converter_text(header, netlist, overrides, sequencer):
     return "\n".join(parts)
 
 
-class Cycle:
+class Cycle(Pipe):
     """One ngspice process running single sampling cycles of the whole converter."""
 
     def __init__(self, name, folder, text, temperature, vdd, vcm, four_tap=False):
-        self.name, self.temperature, self.vdd, self.vcm = name, temperature, vdd, vcm
+        self.temperature, self.vdd, self.vcm = temperature, vdd, vcm
         # Open every bank at one edge, or the four taps of 4-tap mode a clock period apart
         taps = FOUR_TAP if four_tap else (0,) * 16
         edges = [OPEN + tap * PERIOD for tap in range(max(taps) + 1)]
@@ -111,41 +109,8 @@ class Cycle:
                                    fall_edge=CLOCK_FALL + delay + 1e-9, track_sources=track_sources, tracks=tracks, plates=plates)
         deck = folder / f"{name}.sp"
         deck.write_text(f"* converter trim cycle {name}\n{text}\n{controls}\n.end\n")
-        self.log = open(folder / f"{name}.log", "w")
-        self.steps = 0
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, cwd=folder, bufsize=1)
-        self.command("set num_threads=1\nsave v(cmp) v(xadc.outp) v(xadc.outn) v(vdda) v(xadc.xp) v(xadc.xn) v(vinp) v(vinn)")
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.flush()
-                self.process.wait(timeout=10)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        self.log.close()
-
-    def command(self, text):
-        self.steps += 1
-        marker = f"end of step {self.steps}"
-        self.process.stdin.write(f"{text}\necho {marker}\n")
-        self.process.stdin.flush()
-        lines = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        else:
-            raise CycleError(f"{self.name}: ngspice stopped; see {self.log.name}")
-        self.log.flush()
-        bad = [line.strip() for line in lines if ERROR.search(line) and not FALLBACK.match(line) and not line.lstrip().startswith("ngspice")]
-        if bad:
-            raise CycleError(f"{self.name}: {bad[0]}; see {self.log.name}")
-        return "".join(lines)
+        super().__init__(name, deck, folder, "v(cmp) v(xadc.outp) v(xadc.outn) v(vdda) v(xadc.xp) v(xadc.xn) v(vinp) v(vinn)",
+                         ERROR, CycleError)
 
     def decide(self, differential_mv, code):
         """True when the converter's comparator decides xp > xn on its first decision."""
@@ -155,12 +120,7 @@ class Cycle:
         measures = {"outp_level": "v(xadc.outp)", "outn_level": "v(xadc.outn)", "supply": "v(vdda)"}
         lines += [f"meas tran {name} find {what} at={DECISION_READ + self.delay:g}" for name, what in measures.items()]
         lines.append("destroy all")
-        output = self.command("\n".join(lines))
-        values = {name.lower(): value for name, value in VALUE.findall(output)}
-        try:
-            values = {name: float(values[name]) for name in measures}
-        except (KeyError, ValueError) as missing:
-            raise CycleError(f"{self.name}: no value for {missing}; see {self.log.name}") from missing
+        values = self.values(self.command("\n".join(lines)), measures)
         if abs(values["supply"] - self.vdd) > 1e-3:
             raise CycleError(f"{self.name}: vdda is {values['supply']:.4f} V, not {self.vdd:g} V")
         return read_decision(values["outp_level"], values["outn_level"], self.vdd)
@@ -189,12 +149,7 @@ class Cycle:
         lines.append("destroy all")
         if step:
             lines += [f"alter @v{net}[pulse] = [ {self.vdd:g} {self.vdd:g} 0 1e-09 1e-09 1 2 ]" for net in STEP_PLATES]
-        output = self.command("\n".join(lines))
-        values = {name.lower(): value for name, value in VALUE.findall(output)}
-        try:
-            values = {name: float(values[name]) for name in measures}
-        except (KeyError, ValueError) as missing:
-            raise CycleError(f"{self.name}: no value for {missing}; see {self.log.name}") from missing
+        values = self.values(self.command("\n".join(lines)), measures)
         steps = (values["plate_p"] - values["stepped_p"], values["plate_n"] - values["stepped_n"]) if step else None
         return values["input_p"] - values["input_n"], values["plate_p"] - values["plate_n"], steps
 

@@ -14,6 +14,10 @@ Bdiff diff 0 V = 0.8 * sin(2 * pi * 62.5e3 * (time - {first}) + pi / 4)
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
 
+* KLU solves the converter's matrix in about 13 % less CPU time than Sparse, with
+* the same timepoints and codes (design notes, Where a conversion's time goes)
+.option klu
+
 * start from every node at 0 V, without an operating point (see the harness)
 .tran 10n {first + 6 * conversion} uic
 

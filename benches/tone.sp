@@ -20,6 +20,10 @@ Bdiff diff 0 V = {amplitude} * sin(2 * pi * {tone} * (time - {first}) + 0.3)
 Bsp sp 0 V = {vcm} + v(diff) / 2
 Bsn sn 0 V = {vcm} - v(diff) / 2
 
+* KLU solves the converter's matrix in about 13 % less CPU time than Sparse, with
+* the same timepoints and codes (design notes, Where a conversion's time goes)
+.option klu
+
 * start from every node at 0 V, without an operating point (see the harness)
 .tran 10n {first + records * conversion} uic
 

@@ -1,0 +1,43 @@
+"""The pipe that drives an interactive ngspice"""
+
+import re
+
+import pytest
+
+from limpid.ngspice_pipe import Pipe
+
+ERROR = re.compile(r"error|fatal|aborted|no such|not found|can't|cannot|singular", re.I)
+
+
+class Failure(RuntimeError):
+    pass
+
+
+@pytest.fixture
+def divider(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 dc 1.2\nR1 a b 1k\nR2 b 0 3k\n.end\n")
+    pipe = Pipe("divider", deck, tmp_path, "v(b)", ERROR, Failure)
+    yield pipe
+    pipe.close()
+
+
+def test_values_come_back_by_name(divider):
+    output = divider.command("op\nprint v(b)\nlet half = v(b) / 2\nprint half")
+    values = divider.values(output, ["half"])
+    assert values["half"] == pytest.approx(0.45, rel=1e-6)
+
+
+def test_a_missing_value_fails(divider):
+    with pytest.raises(Failure, match="no value for missing"):
+        divider.values(divider.command("op"), ["missing"])
+
+
+def test_an_error_line_fails(divider):
+    with pytest.raises(Failure, match="divider"):
+        divider.command("alter nosuchsource dc=1")
+
+
+def test_a_stopped_process_fails(divider):
+    with pytest.raises(Failure, match="ngspice stopped"):
+        divider.command("quit")

@@ -74,7 +74,7 @@ Each of these ran once, outside CI, on the extracted core unless marked schemati
 | ±0.88 V at every corner, 4-tap mode | `signoff sim signoff/limpid_sar.toml convert --corner typical,slow_cold,fast_hot --at mode=1 --at level1=-0.88 --at level8=0.88` | -0.88 and +0.88 V read 6 and 506 at typical, 7 and 505 at slow_cold, 4 and 508 at fast_hot; gain -0.02, -0.44 and +0.74 % |
 | -1 dBFS tone near F_S/2, no-filter mode, slow_cold, 64 conversions holding 31 cycles | `signoff sim signoff/limpid_sar.toml tone --corner slow_cold` | SNDR 53.9 dB, third harmonic -61.75 dBc (budget -60 dBc), codes 30 to 482 |
 | sampler, comparator and core at the crossings | see the design review, Results of the covering runs | every budget met but the sampler's droop, injection and largest MOS voltage at the fast corners (droop 4.88 LSB at ff, 85 C, 1.08 V, recorded and listed) |
-| long records on the model, typical, sample 1 | `make linearity`, `make spectra`, `make notch-sweep`, `make spectrum` (doc/results/) | worst \|DNL\| 0.440 LSB and \|INL\| 0.663 LSB with 64 hits a code in every mode; SNDR 52.26 to 52.54 dB in every mode; 30 dB of rejection over 963 to 1021 kHz (4-tap), 382 to 418 kHz (filter A) and 252 to 265 kHz (filter B), from `make plots` |
+| long records on the model, typical, sample 1 | `make linearity`, `make spectra`, `make notch-sweep`, `make spectrum` (doc/results/), on commit c0f1dd5's benches | worst \|DNL\| 0.345 LSB and \|INL\| 0.600 to 0.615 LSB with 64 hits a code in every mode, without the comparator's noise; SNDR 52.24 to 52.36 dB in every mode; 30 dB of rejection over 963 to 1021 kHz (4-tap), 382 to 418 kHz (filter A) and 251 to 265 kHz (filter B), from `make plots` |
 
 ### CPU time of one run of each bench
 

@@ -94,7 +94,7 @@ Timestep failures at slow_cold
    The 100 fF did not cure the 1 MHz tone at slow_cold, which still stopped at 24.2 us. Runs of the same deck with 300 fF and 1 pF on vref, with gmin of 1e-11, with trapezoidal integration, with looser abstol and vntol, with a 1 ns largest step, and with 0.1 fF from every node to ground all stopped too, at 4 to 21 us, each a few ns after a clock edge. A run that saved every node showed vref steady to a few nV when it stopped, while 16 track buffers switched together and the bootstrap nodes of the samplers and the share switch sat up to 0.67 V below vss, with their junctions forward-biased (design review, finding 10). Only a capacitance of 1 fF from every node to ground (``cshunt``) let the run finish: 40.8 dB at slow_cold. The converter benches now set it. It also lands on the inner node of each MIM unit, which the DAC does not switch, so the gain of the converter benches rose by about 5 % (codes 10 to 507 in place of 22 to 495 for the same eight inputs at typical) and their line fit from 0.056 to 0.41 to 0.49 LSB. The tone run at slow_cold, started before this change, stopped at 91.6 us of its 208.6 us. The cause in the circuit was the bootstrap nodes that left the rails (design review, finding 10). With the transmission-gate samplers no bench sets ``cshunt``, and the converter benches finish at every corner on the extracted core.
 
 Operating point before reset
-   The converter benches still reach their operating point only through ngspice's transient fallback at typical and fast_hot. Three attempts changed nothing: nodesets of vcm on xp, xn and all 32 top plates (7,234 in place of 7,862 iterations, still falling back), ``.ic`` and ``.nodeset`` on the comparator's set-reset latch, and the bridges' undefined level at 0, vdd/2 and vdd, which gave the same 7,862 iterations, so the sequencer's outputs read low at the operating point whatever that level. The operating point alone costs about 65 CPU-seconds of a run. The agreement bench's trim decks drive the same converter from sources that start with every bank tracking and eq closed, and they converge at once, so the cause is the hold state before the first clock edge (every bank, xp and xn on off switches). In CI on commit 48f05df the agreement bench's conversions at fast_hot, sample 1, failed even the transient fallback ("Too many iterations without convergence") and gave no figure. Mended by skipping the operating point: the converter decks now start every node at 0 V (``.tran ... uic``) with the supplies on and reset low, which is a power-up. The fast_hot sample 1 conversions then ran (agreement 1 LSB), and eight 4-tap conversions at typical gave the same codes and figures as before in 810 in place of 1,069 CPU-seconds (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1`` and ``agreement --corner fast_hot --samples 2``, outside CI). In CI on commit 26b3005 two codes of filter A (167 for 168 at -0.31 V, 362 for 361 at +0.37 V) and one of filter B (362 for 361 at +0.37 V) moved by one, against the codes that an earlier run gave for all three 12-tap and 4-tap modes alike, and their line fits read 0.748 and 0.676 LSB in place of 0.401.
+   The converter benches reached their operating point only through ngspice's transient fallback at typical and fast_hot. Three attempts changed nothing: nodesets of vcm on xp, xn and all 32 top plates (7,234 in place of 7,862 iterations, still falling back), ``.ic`` and ``.nodeset`` on the comparator's set-reset latch, and the bridges' undefined level at 0, vdd/2 and vdd, which gave the same 7,862 iterations, so the sequencer's outputs read low at the operating point whatever that level. The operating point alone costs about 65 CPU-seconds of a run. The agreement bench's trim decks drive the same converter from sources that start with every bank tracking and eq closed, and they converge at once, so the cause is the hold state before the first clock edge (every bank, xp and xn on off switches). In CI on commit 48f05df the agreement bench's conversions at fast_hot, sample 1, failed even the transient fallback ("Too many iterations without convergence") and gave no figure. Mended by skipping the operating point: the converter decks now start every node at 0 V (``.tran ... uic``) with the supplies on and reset low, which is a power-up. The fast_hot sample 1 conversions then ran (agreement 1 LSB), and eight 4-tap conversions at typical gave the same codes and figures as before in 810 in place of 1,069 CPU-seconds (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1`` and ``agreement --corner fast_hot --samples 2``, outside CI). In CI on commit 26b3005 two codes of filter A (167 for 168 at -0.31 V, 362 for 361 at +0.37 V) and one of filter B (362 for 361 at +0.37 V) moved by one, against the codes that an earlier run gave for all three 12-tap and 4-tap modes alike, and their line fits read 0.748 and 0.676 LSB in place of 0.401.
 
 Where a conversion's time goes
    Eight 4-tap conversions on the extracted core take 1,069 CPU-seconds at typical (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1``). Of the 22,974 timepoints, 86 % lie within 30 ns of a clock edge, about 70 at each falling edge (share, the comparator's evaluation) and 90 at each rising edge (the bottom plates and the track lines). A two-conversion run spent 229 of 282 s of its transient in device evaluation, 28,640 Newton iterations for 811 PSP devices (526 of them in the extracted core, whose wide devices extract finger by finger), about 10 us a device evaluation. A quarter of the timepoints are rejected by the truncation-error test: ``itl4=30`` and ``bypass=1`` each gave the identical 28,640 iterations and 7,686 timepoints. Drawing the outer and inner switches as single fingers would remove 224 devices (28 % of the converter's), but the sampler rows are drawn for fingers of at most 4 um, so that needs a new sampler strip, which has not been tried. On a deck of two 4-tap conversions at typical (started without an operating point, all three runs on a loaded machine at once), the KLU solver took 226 CPU-seconds against 260 with Sparse, with the same codes and 5,884 against 5,887 timepoints, and trapezoidal integration took 235 s with 4,792 timepoints and the same codes. The converter decks now set ``.option klu``; the rest of the benches keep Sparse, because ngspice's noise analysis does not run with KLU ("Noise simulation is not (yet) supported") and a sampler bench with KLU had not finished after 9 CPU-minutes, against 0.3 with Sparse. Trapezoidal integration was not taken: it changes how every edge is integrated, and only two conversions were compared.
@@ -177,4 +177,4 @@ Pedestal counted twice
    The agreement bench first gave the model the converter's threshold as found at its input, which holds the sampler's pedestal at zero input (about 2 mV at typical) as well as the comparator's offset, while the model added the pedestal as well. The bench now reads xp - xn at the threshold input, without the trim code's kick because the model has no trim capacitors, and gives the model that.
 
 Planted sampler slip not counted as caught
-   In CI on commit 48f05df the slipped sampler (inner NMOS at 18 um) drooped so much that in 13 of the 24 model runs the ramp never reached code 0 or 511, and the model refused to give DNL and INL, so signoff did not count the slip as caught. A ramp that misses codes now counts them as missing codes (DNL -1), so such a converter fails its rows with a figure. The whole CI run has not been repeated since.
+   In CI on commit 48f05df the slipped sampler (inner NMOS at 18 um) drooped so much that in 13 of the 24 model runs the ramp never reached code 0 or 511, and the model refused to give DNL and INL, so signoff did not count the slip as caught. A ramp that misses codes now counts them as missing codes (DNL -1), so such a converter fails its rows with a figure. In CI on commits 26b3005 and c0f1dd5 the slip was caught by inl: 0.58 to 46.9 LSB over its 24 model runs, 2.81 LSB at typical, sample 1.

@@ -95,7 +95,7 @@ One ngspice thread a run, against the ceilings of the limpid-sar architecture (B
 
 A converter run spends most of its time evaluating devices: eight 4-tap conversions took 22,974 timepoints, 86 % of them within 30 ns of a clock edge, and a two-conversion run spent 229 of its 282 s of transient in device evaluation of 811 PSP devices, 526 of them in the extracted core (design notes, Where a conversion's time goes). The misses stand in signoff/pending.
 
-The whole CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it) on commit c0f1dd5 took 60.1 minutes on this machine's 8 cores, 3608 s of it in `make test`, and 302.2 CPU-minutes (18,013.9 s user and 116.9 s system), against the 200 CPU-minutes of the plan, with nothing else running on the machine. The run before it, on commit 26b3005 without KLU, took 533.9 CPU-minutes while other simulations shared the machine, which inflates the CPU time of every process on it; the figures of both runs are the same. The converter rows, the agreement bench and the model with its fault account for most of it (CPU time table above); on a machine of 2 cores it would take about 150 minutes, over CI's 120.
+The whole CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it) on commit c0f1dd5 took 60.1 minutes on this machine's 8 cores, 3608 s of it in `make test`, and 302.2 CPU-minutes (18,013.9 s user and 116.9 s system), against the 200 CPU-minutes of the plan, with nothing else running on the machine. The run before it, on commit 26b3005 without KLU, took 533.9 CPU-minutes while other simulations shared the machine, which inflates the CPU time of every process on it; the figures of both runs are the same. The converter rows, the agreement bench and the model with its fault account for most of it (CPU time table above); on a machine of 2 cores it would take about 150 minutes, over CI's 120. CI on commit 11d9c84, which changed only the records of the run on c0f1dd5, gave the same verdicts and figures in 64.5 minutes and 327.1 CPU-minutes (19,505.9 s user and 122.9 s system).
 
 ## Running it
 

@@ -6,7 +6,9 @@ CORNER ?= typical
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
+# The tests and the layout script read PYTHON_EXE, so its default is exported.
 PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE
 
 BENCHES := convert fir_notch power comparator_trim sampler model agreement
 RECORDS := build/records

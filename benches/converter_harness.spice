@@ -9,9 +9,9 @@
 * with every bank tracking and eq closed, and keep their operating point.
 
 * Give every node 1 TOhm to ground. Without it a 4-tap conversion deck stopped
-* at 11.4 us with a timestep too small (typical, extracted core). It moves the
-* converter's pedestal by 0.03 mV at +/-0.9 V (model bench, typical) and a held
-* bank by under 0.01 LSB over the longest hold.
+* at 11.4 us with a timestep too small (typical, extracted core). A top plate
+* held at 1.05 V then loses 1.05 pA, which moves a 336 fF bank by 9 uV over
+* the longest hold before share (2.9 us) and xp - xn by under 0.003 LSB.
 .option rshunt=1e12
 
 * supplies

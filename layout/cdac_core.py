@@ -15,17 +15,19 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 from limpid.cdac_netlist import BANKS, bank_units, bottom_plate_nets, compensation_sizes  # noqa: E402
 
-# device sizes: kind, total width (um), length (um), fingers as drawn, netlist name
+# device sizes: kind, total width (um), length (um), fingers, netlist name
+# Every finger extracts as one MOS, so each device is drawn with exactly the
+# schematic's ng, which check_sizes holds against the netlists.
 DEVICES = {
     # bank_sampler
     "drive_n": ("nmos", 1.0, 0.13, 1, "XMdrive_n"),
     "drive_p": ("pmos", 2.0, 0.13, 1, "XMdrive_p"),
     "buffer_n": ("nmos", 2.0, 0.13, 1, "XMbuffer_n"),
     "buffer_p": ("pmos", 2.0, 0.13, 1, "XMbuffer_p"),
-    "outer_n": ("nmos", 12.0, 0.3, 3, "XMouter_n_p"),
-    "outer_p": ("pmos", 20.0, 0.2, 5, "XMouter_p_p"),
+    "outer_n": ("nmos", 12.0, 0.3, 2, "XMouter_n_p"),
+    "outer_p": ("pmos", 20.0, 0.2, 2, "XMouter_p_p"),
     "inner_n": ("nmos", 1.8, 0.3, 1, "XMinner_n_p"),
-    "inner_p": ("pmos", 4.0, 0.2, 2, "XMinner_p_p"),
+    "inner_p": ("pmos", 4.0, 0.2, 1, "XMinner_p_p"),
     "clamp": ("pmos", 0.5, 0.2, 1, "XMclamp_p"),
     # cdac_array
     "share_n": ("nmos", 1.0, 0.2, 1, "XMshare_p0_n"),
@@ -59,12 +61,16 @@ BUS_PITCH = 0.5
 BUS_WIDTH = 0.24
 
 # switch strip (um, from the strip's p edge)
-STRIP = 23.7
-LANDING = 1.6
-SIDE_TRACK = 2.7      # first of the p side's source and drain tracks
+# The 10 um fingers of the outer PMOS hang past the side tracks and the
+# landing to within 0.1 um of the strip's edge, with their n-well. Nothing
+# else reaches below the landing, so every other stub keeps its short run.
+STRIP = 26.3
+LANDING = 2.9
+LANDING_CLEARANCE = 0.6
+SIDE_TRACK = 4.0      # first of the p side's source and drain tracks
 SIDE_PITCH = 0.5
-ROW_EDGE = 9.1        # gate side of the p row's active
-MIDDLE_TRACK = 10.2   # first of the gate tracks shared by both rows
+ROW_EDGE = 10.4       # gate side of the p row's active
+MIDDLE_TRACK = 11.5   # first of the gate tracks shared by both rows
 MIDDLE_PITCH = 0.55   # lets gate stubs from both rows end on neighbouring tracks
 # The top plate takes the track nearest the row, with vss as its only
 # neighbour, and a second vss track keeps the moving input off x.
@@ -206,15 +212,16 @@ def check_sizes():
                 words = line.split()
                 if words and words[0][:2] in ("XM", "XC", "XR"):
                     sizes = dict(word.split("=", 1) for word in words if "=" in word)
-                    found[words[0]] = (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")))
-    wanted = {name: (width, length) for _, width, length, _, name in DEVICES.values()}
+                    found[words[0]] = (float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u")),
+                                       int(sizes.get("ng", "1")))
+    wanted = {name: (width, length, fingers) for _, width, length, fingers, name in DEVICES.values()}
     for bit, size in COMPENSATION.items():
         for half in "ab":
             for side in "pn":
-                wanted[f"XCcomp_bp{bit}{half}{side}"] = (float(size[:-1]), float(size[:-1]))
+                wanted[f"XCcomp_bp{bit}{half}{side}"] = (float(size[:-1]), float(size[:-1]), 1)
     for name in ("XRdelay_n", "XRdelay_p"):
-        wanted[name] = (float(RESISTOR[0][:-1]), float(RESISTOR[1][:-1]))
-    wanted["XCunit_p0_0"] = (float(UNIT[:-1]), float(UNIT[:-1]))
+        wanted[name] = (float(RESISTOR[0][:-1]), float(RESISTOR[1][:-1]), 1)
+    wanted["XCunit_p0_0"] = (float(UNIT[:-1]), float(UNIT[:-1]), 1)
     wrong = [f"{name} is {size} here and {found.get(name)} in the netlist"
              for name, size in wanted.items() if found.get(name) != size]
     extra = sorted(name for name in found if name.startswith("XCcomp") and name not in wanted)
@@ -319,11 +326,12 @@ class Strip:
                 return ("side", other, index), "other"
         raise ValueError(f"no track for {net} in {self.name}")
 
-    def row(self, half, slot, items, nets, x, right):
+    def row(self, half, slot, items, nets, x, right, landing=None):
         """Draw one row from x and return its end.
 
         Items are devices (key, source, drain, gate), resistors ("rhigh", inner
-        net, outer net) and gaps ("gap", width)."""
+        net, outer net) and gaps ("gap", width). Fingers that reach past the
+        landing at x = landing keep clear of it."""
         sign = 1 if half == "p" else -1
         edge = ROW_EDGE if half == "p" else STRIP - ROW_EDGE
         tap_y = edge - sign * 1.2
@@ -347,6 +355,11 @@ class Strip:
                     x += 0.6
                     well = (x - 0.31, [])
                 device = Device(self.core.layout, item[0])
+                # Step past the landing, which would otherwise stand over the
+                # input and middle stripes and couple them into the top plate.
+                if (landing is not None and device.finger > ROW_EDGE - LANDING
+                        and x - LANDING_CLEARANCE < landing < x + device.width + LANDING_CLEARANCE):
+                    x = landing + LANDING_CLEARANCE
                 if well is not None:
                     well[1].append(device.finger)
                 x = self.device(half, slot, nets, x, device, *item[1:])
@@ -496,9 +509,11 @@ def sampler_row(bank, half):
         ("inner_n", mid, t, track_p),
         ("share_n", x, t, "share_d"),
     ]
+    # The inner PMOS turns its middle-node stripe toward the outer PMOS, so
+    # that the top plate's single stripe does not face a 10 um input stripe.
     pmos = [
         ("share_p", x, t, "share_n"),
-        ("inner_p", mid, t, track_n),
+        ("inner_p", t, mid, track_n),
         ("outer_p", vin, mid, outer_n),
         ("clamp", "vcm", mid, track_p),
     ]
@@ -744,8 +759,9 @@ class Core:
                 nets = bank_nets(bank)
                 left = self.slot_left(POSITION[bank][1])
                 right = left + 4 * PITCH + CLUSTER_GAP
-                strip.row("p", bank, sampler_row(bank, "p"), nets, left + 0.3, right)
-                strip.row("n", bank, sampler_row(bank, "n"), nets, left + 0.3, right)
+                for half in ("p", "n"):
+                    strip.row(half, bank, sampler_row(bank, half), nets, left + 0.3, right,
+                              self.routes[(bank, half)])
                 for half in ("p", "n"):
                     strip.landing(half, bank, nets, self.routes[(bank, half)])
 

@@ -21,6 +21,10 @@ LIMIT_MV = 60.0
 MAX_UNDECIDED = 2
 HELD_TOLERANCE_MV = 0.01
 
+# A predicted offset after trim misses by a few tenths of a mV, so the check steps
+# out from it in small strides.
+CHECK_STRIDE_MV = 4 * RESOLUTION_MV
+
 # Instants on the 250 ns cycle. The input is held from TRACK_END, share rises
 # half a cycle later, and the comparator evaluates in the low half of the next cycle.
 TRACK_END = 5e-9
@@ -45,10 +49,10 @@ Rref vref_source vref 50
 
 Xwire_vref vref 0 cparasitic c=100f
 
-* Tighten the charge tolerance from 1e-14, because a part at fast_hot with its
-* whole trim bank on and 22 mV at the input stopped at the clock edge with a
-* timestep failure on vref.
-.option chgtol=1e-16
+* Tighten the current tolerance from 1e-12, because a part at fast_hot with its
+* whole trim bank on stopped with a timestep failure in the latch's regeneration.
+* A tighter chgtol also cured it but doubled the timepoints.
+.option abstol=1e-13
 
 * differential input through 1 kOhm
 Vinp inp_source 0 {{vcm}}
@@ -211,7 +215,7 @@ def corner_measurements(folder, code):
             raise SimulationError("the latch lost its decision while the comparator reset")
         say("corner: the latch holds its decision through the reset half cycle")
 
-        def offset(trim_code, center, half_width):
+        def offset(trim_code, center, half_width, stride=2 * HALF_WIDTH_MV):
             count = 0
 
             def decide(differential):
@@ -219,7 +223,7 @@ def corner_measurements(folder, code):
                 count += 1
                 return session.decide(differential, trim_code)
 
-            found = find_threshold(decide, center, half_width, RESOLUTION_MV, LIMIT_MV, stride=2 * HALF_WIDTH_MV)
+            found = find_threshold(decide, center, half_width, RESOLUTION_MV, LIMIT_MV, stride=stride)
             say(f"corner: offset with code {trim_code} is {found:+.3f} mV, from {count} decisions")
             return found
 
@@ -233,7 +237,7 @@ def corner_measurements(folder, code):
 
         # check the offset that the measured step predicts, and search on only if it misses
         predicted = before - sign * magnitude * step
-        return before, offset(code, predicted, 0.5 * RESOLUTION_MV), step
+        return before, offset(code, predicted, 0.5 * RESOLUTION_MV, CHECK_STRIDE_MV), step
     finally:
         session.close()
 

@@ -1,5 +1,12 @@
 """Comparator offset trim tests"""
 
+import importlib.util
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -187,3 +194,62 @@ def test_read_decision_both_ways():
 def test_read_decision_rejects_undecided(outp, outn):
     with pytest.raises(TrimError):
         read_decision(outp, outn, 1.2)
+
+
+# a transient that stops at the clock edge
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests/cases/trim_timestep_stop.toml"
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("comparator_trim_bench", ROOT / "benches/comparator_trim.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def decide_case(tmp_path, monkeypatch, deck_edit):
+    """Decision of the case's part on the bench's corner deck, edited by deck_edit."""
+    kit = os.environ.get("PDK_ROOT")
+    assert kit and shutil.which("ngspice") and shutil.which("patch"), "PDK_ROOT, ngspice and patch are needed"
+    case = tomllib.loads(CASE.read_text())
+    models = Path(kit, "ihp-sg13g2/libs.tech/ngspice")
+
+    # write the faulty comparator and the corner of the sample
+    netlist = tmp_path / "comparator.spice"
+    shutil.copy(ROOT / "spice/comparator.spice", netlist)
+    subprocess.run(["patch", "-s", str(netlist), str(ROOT / case["fault"])], check=True)
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".lib {models}/models/{library}\n" for library in case["libraries"])
+                      + f".include {models}/models/sg13g2_bondpad.lib\n"
+                      + f".option seed={case['seed']} method=gear reltol=1e-4\n.temp {case['temp']:g}\n"
+                      + f".param vdd={case['vdd']:g}\n.param vref={case['vref']:g}\n.param vcm={case['vcm']:g}\n")
+    (tmp_path / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                         + "".join(f"osdi {models}/osdi/{name}.osdi\n" for name in OSDI))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    # run the decision that stopped
+    bench = bench_module()
+    deck = bench.write_deck(tmp_path, "corner", "")
+    deck.write_text(deck_edit(deck.read_text()))
+    session = bench.Session("corner", deck, tmp_path, case["temp"], case["vdd"], case["vcm"])
+    try:
+        print(f"deciding at {case['input_mv']:+.4f} mV with code {case['code']}")
+        return bench, case, session.decide(case["input_mv"], case["code"])
+    finally:
+        session.close()
+
+
+def test_timestep_case_decides_on_the_bench_deck(tmp_path, monkeypatch):
+    print("running the stopped decision on the bench's deck")
+    _, case, answer = decide_case(tmp_path, monkeypatch, lambda text: text)
+    assert answer is case["decides_xp_above_xn"]
+
+
+def test_timestep_case_stops_without_the_tolerance(tmp_path, monkeypatch):
+    print("running the stopped decision without the bench's tolerance")
+    with pytest.raises(RuntimeError, match="(?i)timestep too small"):
+        decide_case(tmp_path, monkeypatch, lambda text: text.replace(".option abstol=1e-13", "", 1))

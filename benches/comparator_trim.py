@@ -21,8 +21,8 @@ LIMIT_MV = 60.0
 MAX_UNDECIDED = 2
 HELD_TOLERANCE_MV = 0.01
 
-# A predicted offset after trim misses by a few tenths of a mV, so the check steps
-# out from it in small strides.
+# Step out from a missed prediction of the offset after trim in small strides,
+# which costs fewer decisions than the stride of the first search.
 CHECK_STRIDE_MV = 4 * RESOLUTION_MV
 
 # Instants on the 250 ns cycle. The input is held from TRACK_END, share rises

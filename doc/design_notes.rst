@@ -34,7 +34,28 @@ Threshold search after a large miss
    With the planted trim fault the offset after trim lay about 40 mV from its prediction, and the search bisected every 3.2 mV stride on its way out, which took 78 decisions and about 1 CPU-minute a run. The search now tries each new end first and doubles the stride, which takes 13 decisions and leaves the clean figures unchanged to the last digit.
 
 Timestep failure in the trim bench with the whole trim bank on
-   Under the planted trim fault, one of the 90 runs at fast_hot (22 mV at the input, all 15 units kicked) stopped at the comparator's clock edge with "timestep too small" on vref, and a fault whose run stops is not counted as caught. The same deck passed with a 10 ns largest step and failed with 2 ns and 50 ns, so the step size was not the cause. The bench's reference had only junctions behind its 50 Ohm, and now carries the 100 fF route that it has in the converter, which alone did not cure it. A tighter charge tolerance (chgtol 1e-16 in place of 1e-14) did, as did a tighter abstol. A trim run now costs about 0.24 CPU-minutes in place of 0.15.
+   Under the planted trim fault, one of the 90 runs at fast_hot (22 mV at the input, all 15 units kicked) stopped at the comparator's clock edge with "timestep too small" on vref, and a fault whose run stops is not counted as caught. The same deck passed with a 10 ns largest step and failed with 2 ns and 50 ns, so the step size was not the cause. The bench's reference had only junctions behind its 50 Ohm, and now carries the 100 fF route that it has in the converter, which alone did not cure it. A tighter charge tolerance (chgtol 1e-16 in place of 1e-14) did, as did a tighter abstol, and the first cost 60 % on every trim run (0.24 CPU-minutes in place of 0.15). The entries below find the cause and replace it.
+
+Timestep failure with the whole trim bank on, reproduced
+   Under the planted trim fault (xn trim bank on xp) and with the bench's chgtol removed, ``signoff sim signoff/limpid_sar.toml comparator_trim --corner fast_hot --samples 30 -j 2`` on a patched copy stopped at fast_hot sample 27 (seed 27, code 15, all 15 units kicked): "Timestep too small; time = 3.81566e-07, timestep = 6.25e-20: trouble with node vref", at the decision with -22.0673 mV at the input, 1.6 ns after the comparator's clock edge, while the latch regenerated from near its threshold. The other 29 runs finished (401 CPU-seconds for the 30 runs, shared machine). The decision alone, on its own deck, stops at the same instant in 2 CPU-seconds, and tests/cases/trim_timestep_stop.toml holds it for tests/test_trim.py.
+
+Timestep failure: the node named is not the cause
+   At the stop vref sat at 0.900000 V, and the same transient with chgtol 1e-16 put every probed node (vref, the select nodes, both trim plates, kick lines, xp, xn, tail, dip, din, lp, ln) within 1 uV of vref's value and within the interpolation error of a fast edge elsewhere, and it decided xp < xn. Inputs 3 uV either side, 80 inputs spread over +/-0.08 mV around the threshold, a deck with the reference's lines moved to its end, the reference at 1 mOhm, 500 Ohm, 1 pF or 10 pF, and the route removed all finished. ngspice's convergence test names the first node, in the order that the deck creates them, that fails, and vref is the first node of this deck that no source holds. The stop is a Newton failure at one timepoint of the regeneration, not an event on the reference, so no change to the circuit or to the bench's reference was made.
+
+Tolerance that mends it
+   Timepoints of one decision at typical (code 2, -3 mV): 191 with the defaults, 315 with chgtol 1e-15, 397 with 3e-16, 468 with 1e-16, and 191 with abstol 1e-13 (736 Newton iterations against 726). With abstol 1e-13 in place of chgtol 1e-16, the patched copy ran all 30 runs at fast_hot without a stop (``signoff sim ... --corner fast_hot --samples 30 -j 2``, 540 CPU-seconds on a shared machine), sample 27 reading -22.017 mV. tests/test_trim.py runs the stopped decision twice: on the bench's deck it decides, and without the abstol line it stops.
+
+Rerunning a stopped transient was rejected
+   A bench that ran a stopped transient once more with chgtol 1e-16 finished sample 27 (-22.017 mV), but signoff voids a run whose command prints an ngspice timestep failure, so that run gave no value. Hiding the message would hide a failure from the sign-off, so the attempt was dropped.
+
+Cost of a trim run
+   ``signoff sim signoff/limpid_sar.toml comparator_trim --corner X --samples 2 -j 1`` under /usr/bin/time (signoff refuses ``--samples 1``), on a machine shared with other work (load about 5 on 8 cores). Before, with chgtol 1e-16: 27.95 s user+system for two runs at typical, 14.0 s a run (0.23 CPU-minutes). After, with abstol 1e-13 and the check of the offset after trim stepping out by 0.4 mV in place of 3.2 mV: 15.46 s at typical, 17.22 s at slow_cold and 14.83 s at fast_hot for two runs, 0.129, 0.143 and 0.124 CPU-minutes a run. The bench's own CPU line for sample 1 reads 8.5, 9.3 and 6.8 s, so sample 1 at slow_cold alone, with signoff's share, comes to about 0.16 CPU-minutes. Over the 90 runs of the base run the bench's line read 4.8 to 10.8 s.
+
+Figures after the change
+   ``signoff sim signoff/limpid_sar.toml comparator_trim -j 2`` (every row's corners and samples, schematic): offset_after_trim met, -1.933 to +1.634 mV over 90 runs (fast_hot sample 1 moved from -1.833 by one 0.1 mV resolution step), offset_before_trim -8.459 to +4.835 mV, offset_after_trim_first_parts -1.933 to +1.634 mV over 12 runs; 607.9 CPU-seconds, 305 s wall. The run made 90 run folders, and every sample k reads ``.option seed=k`` at every corner, so the new row's four samples are the first four runs of offset_after_trim and add no run.
+
+Trim fault on the first parts
+   The patched copy, ``signoff sim signoff/limpid_sar.toml comparator_trim --samples 4 -j 2``: offset_after_trim_first_parts missed, 8 of 12 outside +/-3 mV, worst -28.517 mV at fast_hot sample 4, no run stopped; 200.4 CPU-seconds.
 
 Sequencer and co-simulation
 ---------------------------
@@ -97,7 +118,7 @@ Operating point before reset
    The converter benches reached their operating point only through ngspice's transient fallback at typical and fast_hot. Three attempts changed nothing: nodesets of vcm on xp, xn and all 32 top plates (7,234 in place of 7,862 iterations, still falling back), ``.ic`` and ``.nodeset`` on the comparator's set-reset latch, and the bridges' undefined level at 0, vdd/2 and vdd, which gave the same 7,862 iterations, so the sequencer's outputs read low at the operating point whatever that level. The operating point alone costs about 65 CPU-seconds of a run. The agreement bench's trim decks drive the same converter from sources that start with every bank tracking and eq closed, and they converge at once, so the cause is the hold state before the first clock edge (every bank, xp and xn on off switches). In CI on commit 48f05df the agreement bench's conversions at fast_hot, sample 1, failed even the transient fallback ("Too many iterations without convergence") and gave no figure. Mended by skipping the operating point: the converter decks now start every node at 0 V (``.tran ... uic``) with the supplies on and reset low, which is a power-up. The fast_hot sample 1 conversions then ran (agreement 1 LSB), and eight 4-tap conversions at typical gave the same codes and figures as before in 810 in place of 1,069 CPU-seconds (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1`` and ``agreement --corner fast_hot --samples 2``, outside CI). In CI on commit 26b3005 two codes of filter A (167 for 168 at -0.31 V, 362 for 361 at +0.37 V) and one of filter B (362 for 361 at +0.37 V) moved by one, against the codes that an earlier run gave for all three 12-tap and 4-tap modes alike, and their line fits read 0.748 and 0.676 LSB in place of 0.401.
 
 Where a conversion's time goes
-   Eight 4-tap conversions on the extracted core take 1,069 CPU-seconds at typical (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1``). Of the 22,974 timepoints, 86 % lie within 30 ns of a clock edge, about 70 at each falling edge (share, the comparator's evaluation) and 90 at each rising edge (the bottom plates and the track lines). A two-conversion run spent 229 of 282 s of its transient in device evaluation, 28,640 Newton iterations for 811 PSP devices (526 of them in the extracted core, whose wide devices extract finger by finger), about 10 us a device evaluation. A quarter of the timepoints are rejected by the truncation-error test: ``itl4=30`` and ``bypass=1`` each gave the identical 28,640 iterations and 7,686 timepoints. Drawing the outer and inner switches as single fingers would remove 224 devices (28 % of the converter's), but the sampler rows are drawn for fingers of at most 4 um, so that needs a new sampler strip, which has not been tried. On a deck of two 4-tap conversions at typical (started without an operating point, all three runs on a loaded machine at once), the KLU solver took 226 CPU-seconds against 260 with Sparse, with the same codes and 5,884 against 5,887 timepoints, and trapezoidal integration took 235 s with 4,792 timepoints and the same codes. The converter decks now set ``.option klu``; the rest of the benches keep Sparse, because ngspice's noise analysis does not run with KLU ("Noise simulation is not (yet) supported") and a sampler bench with KLU had not finished after 9 CPU-minutes, against 0.3 with Sparse. Trapezoidal integration was not taken: it changes how every edge is integrated, and only two conversions were compared.
+   Eight 4-tap conversions on the extracted core take 1,069 CPU-seconds at typical (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1``). Of the 22,974 timepoints, 86 % lie within 30 ns of a clock edge, about 70 at each falling edge (share, the comparator's evaluation) and 90 at each rising edge (the bottom plates and the track lines). A two-conversion run spent 229 of 282 s of its transient in device evaluation, 28,640 Newton iterations for 811 PSP devices (526 of them in the extracted core, whose wide devices extract finger by finger), about 10 us a device evaluation. A quarter of the timepoints are rejected by the truncation-error test: ``itl4=30`` and ``bypass=1`` each gave the identical 28,640 iterations and 7,686 timepoints. The sampler strip was later redrawn with the schematic's finger counts (Drawn core, Sampler fingers as in the schematic), which took the extracted core from 526 to 366 MOS and the converter from 811 to 651 PSP devices. On a deck of two 4-tap conversions at typical (started without an operating point, all three runs on a loaded machine at once), the KLU solver took 226 CPU-seconds against 260 with Sparse, with the same codes and 5,884 against 5,887 timepoints, and trapezoidal integration took 235 s with 4,792 timepoints and the same codes. The converter decks now set ``.option klu``; the rest of the benches keep Sparse, because ngspice's noise analysis does not run with KLU ("Noise simulation is not (yet) supported") and a sampler bench with KLU had not finished after 9 CPU-minutes, against 0.3 with Sparse. Trapezoidal integration was not taken: it changes how every edge is integrated, and only two conversions were compared.
 
 Transmission-gate samplers
 --------------------------
@@ -145,6 +166,41 @@ Input coupled into the comparator node
 
 Driver jumper shorted a top plate
    A driver's Metal4 jumper sat under a top-plate landing and shorted a top plate to track_p, which LVS caught. Drivers now lead their device group, and the script refuses any jumper within 0.8 um of a landing.
+
+Sampler fingers as in the schematic
+   The drawn samplers had more fingers than the schematic (outer PMOS as five 4 um fingers, outer NMOS as three, inner PMOS as two), and Magic extracts one MOS a finger, so the extracted core held 526 MOS (199 NMOS, 327 PMOS) against 366 fingers in the schematic. Every device is now drawn with exactly the schematic's ng (outer PMOS 2 x 10 um, outer NMOS 2 x 6 um, inner PMOS 1 x 4 um), and no W or L changed. The schematic's junction areas already described those fingers, so bank_sampler.spice is unchanged. The layout script now refuses a size table whose fingers differ from the netlists. The extracted core holds 366 MOS (167 NMOS, 199 PMOS), counted in build/extracted/cdac_core.spice after ``signoff extract signoff/cdac_core.toml cdac_core``. The 6 um NMOS fingers fit the old row. The 10 um PMOS fingers need the row's gate edge 1.3 um further from the strip's edge, so each strip grows from 23.7 to 26.3 um and the core from 234.42 x 160.44 um (0.0376 mm2) to 234.42 x 165.64 um (0.0388 mm2, ``make layout``), inside the 0.04 mm2 budget. DRC and LVS are clean (``signoff run signoff/cdac_core.toml --only drc,lvs``), and the planted unit-pitch slip is still caught by drc (``--only drc,lvs,faults``).
+
+Gate-delay resistor on a side track
+   With only the row edge raised, the far end of each 7 um rhigh moved 1.3 um with it, onto the vdda track. DRC found 30 Metal3 spacing errors (M3.b), and LVS found the outer gate nets shorted to vdda. The landing and the side tracks now move with the row edge, so the resistor keeps its old place relative to them, and only the long PMOS fingers reach into the new 1.3 um band at the strip's edge.
+
+Longer stubs coupled x and the input into the top plate
+   In a first cut with the side tracks left in place, every short device's stub to its side track was 1.3 um longer, and the single inner PMOS finger put its drain stripe next to a 10 um input stripe of the outer PMOS. In the extracted netlist each top plate gained 0.44 fF to x and 0.36 to 0.39 fF to the input, and core_notch at typical read 7.695 % of top-plate excess in place of 7.262 % (``signoff sim signoff/cdac_core.toml core_notch --corner typical --samples 0``). With the tracks moved along with the row edge, the coupling to x fell back to within 0.06 fF of the old layout. The inner PMOS now turns its middle-node stripe toward the outer PMOS, which brought the input coupling back to 0.12 to 0.13 fF (0.07 to 0.09 fF before the redraw). The outer PMOS also steps clear of the top-plate landing where the two would meet (the banks of strip 2), so that no landing stands over its input and middle stripes.
+
+Sampled parasitic after the redraw
+   On the extracted core at typical, each bank's top plate reads 0.09 to 0.38 fF more than before the redraw (342.53 to 343.89 fF, 6.95 to 7.38 % over its units). The wiring on each top plate fell by 0.21 to 0.44 fF, but the single inner PMOS finger puts an end diffusion of 1.36 um2 on the top plate where the two fingers had a shared one of 0.76 um2. The banks of strip 2 gain about 0.37 fF and those of strip 1 about 0.14 fF, so the bank-weight spread grew from 0.18 to 0.25 % (budget 0.5 %). Two fingers of the inner PMOS would take 32 more MOS (398). An n-well drawn only as deep as each PMOS moved 0.2 to 0.3 fF of each top plate's capacitance from vdda to vss and left the total unchanged, so it was not kept.
+
+Runs before and after the redraw
+   The figures come from one nominal run each (no mismatch), before the redraw on commit 74d991d and after it, on a machine shared with other simulations (load average about 5 on 8 cores), so the CPU times read high.
+
+   ======================================================  ====================  ====================
+   Run                                                     Before                After
+   ======================================================  ====================  ====================
+   extracted MOS (signoff extract)                         526 (199 N, 327 P)    366 (167 N, 199 P)
+   core area (make layout)                                 0.0376 mm2            0.0388 mm2
+   core_notch typical: rejection_db                        42.61                 42.41
+   core_notch typical: top_plate_excess_max_pct            7.262                 7.38
+   core_notch typical: bank_weight_spread_pct              0.1826                0.2486
+   core_notch typical: CPU (user + system)                 150.3 s               91.2 s
+   convert typical, mode 1: line fit, gain error, zero     0.401 LSB, +0.05 %,   0.527 LSB, +0.29 %,
+                                                           255.8                 256.0
+   convert typical, mode 1: CPU (user + system)            640.7 s               508.2 s
+   core_notch slow_cold: rejection, excess, spread         42.45, 6.654, 0.1832  42.21, 6.778, 0.2441
+   core_notch fast_hot: rejection, excess, spread          43.36, 7.997, 0.1909  43.11, 8.112, 0.2635
+   core_notch slow_cold and fast_hot: CPU of both runs     232.1 s               176.7 s
+   sampler bench, three corners (schematic)                unchanged             unchanged
+   ======================================================  ====================  ====================
+
+   The converter's codes for the eight inputs moved by one at three of them (168 to 167 at -0.31 V, 361 to 362 at +0.37 V, 486 to 487 at +0.81 V). Commands: ``signoff sim signoff/cdac_core.toml core_notch --corner typical --samples 0 -j 1`` (and ``--corner slow_cold,fast_hot``) and ``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1 -j 1``, each with its own ``--out``.
 
 Model
 -----

@@ -12,9 +12,9 @@ BENCHES := convert fir_notch power comparator_trim sampler model agreement
 RECORDS := build/records
 RECORD_PARAMETERS := $(RECORDS)/spec/model/typical_sample_1/model_parameters.txt
 
-.PHONY: build rtl netlist layout test pytest signoff demo venv linearity spectra notch-sweep spectrum plots tables $(BENCHES)
+.PHONY: build rtl model-image netlist layout test pytest signoff demo venv linearity spectra notch-sweep spectrum plots tables $(BENCHES)
 
-build: rtl netlist layout
+build: rtl model-image netlist layout
 
 # Python environment from requirements.txt
 venv: $(VENV)/done
@@ -30,6 +30,15 @@ rtl: build/rtl/sar_sequencer.vvp
 build/rtl/sar_sequencer.vvp: rtl/sar_sequencer.sv rtl/sar_sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s sar_sequencer_cosim rtl/sar_sequencer_cosim.sv rtl/sar_sequencer.sv
+
+# real-number model with its testbench and the sequencer, compiled once for every model run
+MODEL_SOURCES := model/model_testbench.sv model/sar_adc_model.sv rtl/sar_sequencer.sv
+model-image: build/model/sources.sha256
+
+build/model/sources.sha256: $(MODEL_SOURCES) | venv
+	rm -rf build/model
+	verilator --binary --timing -j 1 --top-module model_testbench -Mdir build/model -o model_testbench $(MODEL_SOURCES)
+	$(PYTHON) -m limpid.model digest > $@
 
 # generated array netlist, which must match the committed one
 netlist: venv

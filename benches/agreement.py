@@ -38,7 +38,7 @@ def say(text):
 def production_trim(folder, header, netlist):
     """Find the code of the converter's own comparator at 27 C and 1.2 V."""
     overrides = f".temp {SEARCH_TEMP:g}\n.param vdd={SEARCH_VDD:g} vcm={SEARCH_VCM:g} mode=0"
-    cycle = Cycle("search", folder, converter_text(header, netlist, overrides, None), SEARCH_TEMP, SEARCH_VDD, SEARCH_VCM)
+    cycle = Cycle("search", folder, converter_text(header, netlist, overrides, None), SEARCH_VDD, SEARCH_VCM)
     try:
         def decide(code):
             answer = cycle.decide(0.0, code)
@@ -51,8 +51,8 @@ def production_trim(folder, header, netlist):
 
 def corner_offset(folder, header, netlist, code):
     """Offset of the converter's comparator with its code at the corner, on xp - xn, in mV."""
-    temperature, vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM"))
-    cycle = Cycle("corner", folder, converter_text(header, netlist, ".param mode=0", None), temperature, vdd, vcm)
+    vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VCM"))
+    cycle = Cycle("corner", folder, converter_text(header, netlist, ".param mode=0", None), vdd, vcm)
     try:
         count = 0
 
@@ -78,8 +78,8 @@ def corner_offset(folder, header, netlist, code):
 
 def corner_pedestals(folder, header, netlist, matrix, vref):
     """The converter's own node totals and pedestals at the corner, with the banks opening tap by tap."""
-    temperature, vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM"))
-    cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
+    vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VCM"))
+    cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), vdd, vcm, four_tap=True)
     try:
         return model_bench.converter_pedestals(cycle, matrix, vref)
     finally:
@@ -104,7 +104,8 @@ def transistor_codes(folder, header, netlist, code):
 
 def model_codes(parameters, inputs, folder):
     """Codes of the model for the same DC inputs in 4-tap mode."""
-    image = model.compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model.model_image()
     codes, _ = model.run_model(image, parameters, [(1, value, 0.0, 0.0, 0.0) for value in inputs], folder, "agreement")
     return [int(code) for code in codes]
 

@@ -4,7 +4,7 @@ import os
 import re
 from pathlib import Path
 
-from limpid.ngspice_pipe import Pipe
+from limpid.ngspice_pipe import ERROR, Pipe
 from limpid.trim import pins, read_decision
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,6 +32,10 @@ STEP_PLATES = ("dac_pa7", "dac_na7")
 FOUR_TAP = (0, 0, 1, 0, 1, 1, 1, 2, 3, 3, 3, 0, 2, 2, 3, 2)
 PERIOD = 250e-9
 
+# KLU solves a cycle in about a fifth less CPU time than Sparse, with the same
+# held values to a few microvolts.
+SOLVER = ".option klu"
+
 CONTROLS = """\
 * sequencer outputs of one sampling cycle
 {track_sources}
@@ -49,7 +53,9 @@ Vsn sn 0 dc {{vcm}}
 HIGH_PLATES = [f"dac_{side}a{bit}" for side in "pn" for bit in range(7, 0, -1)]
 LOW_PLATES = [f"dac_{side}b{bit}" for side in "pn" for bit in range(7, 0, -1)] + ["dac_p0", "dac_n0"]
 
-ERROR = re.compile(r"error|fatal|timestep too small|aborted|no such|not found|can't|cannot|singular", re.I)
+# Without the sequencer the clock and reset pads drive nothing, and their edges
+# only cost timepoints, so the cycle decks hold them still.
+STILL_PADS = {r"^Vclk clk_source 0 .*$": "Vclk clk_source 0 0", r"^Vrst rst_source 0 .*$": "Vrst rst_source 0 {vdd}"}
 
 
 class CycleError(RuntimeError):
@@ -83,6 +89,10 @@ def converter_text(header, netlist, overrides, sequencer):
         harness = re.sub(r"^\* sequencer and converter\nXsequencer .*?\n(?=Xadc)", "", harness, flags=re.S | re.M)
         if "Xsequencer" in harness:
             raise CycleError("the harness's sequencer could not be removed")
+        for pattern, still in STILL_PADS.items():
+            harness, count = re.subn(pattern, still, harness, flags=re.M)
+            if count != 1:
+                raise CycleError(f"the harness has {count} lines like {still.split()[0]}, not one")
     parts = [f'.include "{header}"', overrides, f'.include "{netlist}"', f'.include "{stdcells}"',
              project_text("spice/sar_adc.spice"), sequencer or "", harness]
     return "\n".join(parts)
@@ -91,8 +101,8 @@ def converter_text(header, netlist, overrides, sequencer):
 class Cycle(Pipe):
     """One ngspice process running single sampling cycles of the whole converter."""
 
-    def __init__(self, name, folder, text, temperature, vdd, vcm, four_tap=False):
-        self.temperature, self.vdd, self.vcm = temperature, vdd, vcm
+    def __init__(self, name, folder, text, vdd, vcm, four_tap=False):
+        self.vdd, self.vcm = vdd, vcm
         # Open every bank at one edge, or the four taps of 4-tap mode a clock period apart
         taps = FOUR_TAP if four_tap else (0,) * 16
         edges = [OPEN + tap * PERIOD for tap in range(max(taps) + 1)]
@@ -108,7 +118,7 @@ class Cycle(Pipe):
                                    rise=CLOCK_RISE + delay, rise_edge=CLOCK_RISE + delay + 1e-9, fall=CLOCK_FALL + delay,
                                    fall_edge=CLOCK_FALL + delay + 1e-9, track_sources=track_sources, tracks=tracks, plates=plates)
         deck = folder / f"{name}.sp"
-        deck.write_text(f"* converter trim cycle {name}\n{text}\n{controls}\n.end\n")
+        deck.write_text(f"* converter trim cycle {name}\n{text}\n{SOLVER}\n{controls}\n.end\n")
         super().__init__(name, deck, folder, "v(cmp) v(xadc.outp) v(xadc.outn) v(vdda) v(xadc.xp) v(xadc.xn) v(vinp) v(vinn)",
                          ERROR, CycleError)
 

@@ -20,6 +20,7 @@ from cycle import STDCELLS, Cycle, CycleError, converter_text  # noqa: E402
 from limpid import sampler  # noqa: E402
 from limpid.cdac_netlist import BANKS, SIDES, bank_units, bottom_plate_nets, compensation_sizes  # noqa: E402
 from limpid.measure import MeasurementError, read_wrdata  # noqa: E402
+from limpid.ngspice_pipe import run_batch  # noqa: E402
 
 PROBE_HZ = 1e6
 NOISE_START_HZ = 1e3
@@ -31,7 +32,6 @@ WHITE_BAND_HZ = (1e7, 1e9)
 INTEGRATION_WINDOW_S = 1e-9
 FULL_SCALE_V = 0.9
 BANKS_TRACKING = (16, 12, 8, 4)
-ERROR = re.compile(r"error|fatal|timestep too small|aborted|no such|not found|can't|cannot|singular", re.I)
 
 CAPACITANCE_DECK = """\
 * core capacitances at hold
@@ -110,14 +110,7 @@ def say(text):
 
 def run_ngspice(deck, folder):
     """Run one deck in batch mode and refuse a run that reports an error."""
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if ERROR.search(line) and not line.lstrip().startswith("ngspice")]
-    if status != 0 or bad:
-        raise BenchError(f"{deck.name}: {bad[0] if bad else f'ngspice exited with {status}'}; see {log}")
-    return text
+    return run_batch(deck, folder, BenchError)
 
 
 def core_ports(netlist_text):
@@ -188,14 +181,20 @@ def core_capacitances(folder, header, netlist):
     return matrix
 
 
+def bank_sampled(matrix, side, bank):
+    """Capacitance of one bank that holds its sampled charge, in fF.
+
+    Share shorts the bank to the side's other banks and to its comparator
+    node, so its coupling to those holds no charge of its own.
+    """
+    row = matrix[f"t{bank}{side}"]
+    shorted = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank) + row[f"x{side}"]
+    return row[f"t{bank}{side}"] - shorted
+
+
 def sampled_capacitance(matrix, side):
     """Capacitance of a side's banks that holds the sampled charge, in fF."""
-    sampled = 0.0
-    for bank in range(BANKS):
-        row = matrix[f"t{bank}{side}"]
-        shorted = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank) + row[f"x{side}"]
-        sampled += row[f"t{bank}{side}"] - shorted
-    return sampled
+    return sum(bank_sampled(matrix, side, bank) for bank in range(BANKS))
 
 
 def core_parameters(matrix, totals):
@@ -207,6 +206,7 @@ def core_parameters(matrix, totals):
     lines = []
     for side in SIDES:
         plates = bottom_plate_nets(side)
+        sampled = 0.0
         for bank in range(BANKS):
             top = f"t{bank}{side}"
             row = matrix[top]
@@ -221,12 +221,13 @@ def core_parameters(matrix, totals):
             dummy = sum(units[slot] for slot in slots if slot != "dummy") / (len(slots) - 1) if "dummy" in slots else 0.0
             for slot in slots:
                 lines.append(f"unit_ff {side} {bank} {slot} {units.get(slot, dummy):.4f}")
-            same_side = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank)
-            parasitic = row[top] - sum(row[net] for net in plates) - same_side - row[f"x{side}"] - dummy
+            held = bank_sampled(matrix, side, bank)
+            sampled += held
+            parasitic = held - sum(row[net] for net in plates) - dummy
             lines.append(f"parasitic_ff {side} {bank} {parasitic:.4f}")
         row = matrix[f"x{side}"]
         compensation = {net: row[net] for net in plates}
-        node = totals[side] - sampled_capacitance(matrix, side) - sum(compensation.values())
+        node = totals[side] - sampled - sum(compensation.values())
         lines.append(f"node_ff {side} {node:.4f}")
         for net in compensation_sizes():
             if net.endswith(side):
@@ -267,9 +268,13 @@ def converter_pedestals(cycle, matrix, vref):
     switches' channels and the other junctions on the node change with its
     level, by about 0.4 % of the total over the step at slow_cold.
     """
-    runs = {level: (cycle.shared_and_step(level) if level == 0.0 else cycle.shared(level) + (None,))
-            for level in INJECTION_LEVELS_V}
-    steps = runs[0.0][2]
+    runs = {}
+    for level in INJECTION_LEVELS_V:
+        if level == 0.0:
+            held, shared, steps = cycle.shared_and_step(level)
+            runs[level] = held, shared
+        else:
+            runs[level] = cycle.shared(level)
     totals = {}
     for side, step in zip(SIDES, steps):
         net = f"bp7a{side}"
@@ -285,7 +290,7 @@ def converter_pedestals(cycle, matrix, vref):
     say(f"core: xp and xn take {ratio[0]:.4f} and {ratio[1]:.4f} of the sampled charge")
     pedestals = []
     for level in INJECTION_LEVELS_V:
-        held, shared, _ = runs[level]
+        held, shared = runs[level]
         pedestals.append((held, (shared / mean_ratio - held) * 1e3))
     say("converter: pedestals " + ", ".join(f"{step:+.3f} mV at {level:+.3f} V" for level, step in pedestals))
     return totals, pedestals
@@ -362,8 +367,8 @@ def main():
         matrix = core_capacitances(folder, header, netlist)
         say("core: capacitances read from the extracted core at hold")
         spent["core"], mark = children_cpu() - mark, children_cpu()
-        temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-        cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), vdd, vcm, four_tap=True)
         try:
             totals, pedestals = converter_pedestals(cycle, matrix, vref)
         finally:

@@ -1,7 +1,9 @@
 """Real-number model runs and figures"""
 
 import argparse
+import hashlib
 import math
+import re
 import resource
 import subprocess
 import sys
@@ -17,6 +19,11 @@ SOURCES = [ROOT / "model" / "model_testbench.sv", ROOT / "model" / "sar_adc_mode
            ROOT / "rtl" / "sar_sequencer.sv"]
 TOP = "model_testbench"
 WORK = ROOT / "build" / "model_work"
+
+# The testbench, the model and the sequencer are compiled by Verilator at
+# make build (make model-image), together with a digest of their sources.
+IMAGE = ROOT / "build" / "model" / TOP
+DIGEST = ROOT / "build" / "model" / "sources.sha256"
 
 CLOCK_HZ = 4e6
 TAU = 1.0 / CLOCK_HZ
@@ -66,6 +73,10 @@ SPEC_INL_LSB = 1.0
 
 class ModelError(MeasurementError):
     """A model run that failed or left an unusable record."""
+
+
+# Icarus prints FATAL and ERROR, Verilator %Fatal and %Error
+FAILURE = re.compile(r"fatal|error", re.I)
 
 
 # parameters
@@ -143,19 +154,25 @@ def checked_zero_hz(mode):
 # runs
 
 
-def compile_model(folder):
-    """Compile the testbench, model and sequencer with Icarus into folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    image = folder / "model.vvp"
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(image)] + [str(source) for source in SOURCES]
+def source_digest(sources=SOURCES):
+    """SHA-256 of the model's sources, in order."""
+    digest = hashlib.sha256()
+    for source in sources:
+        digest.update(Path(source).read_bytes())
+    return digest.hexdigest()
+
+
+def model_image(image=IMAGE, digest=DIGEST, sources=SOURCES):
+    """The compiled model, refused when it is missing or was built from other sources."""
+    if not Path(image).is_file():
+        raise ModelError(f"the compiled model {image} is missing; run make model-image")
     try:
-        result = subprocess.run(command, capture_output=True, text=True)
+        built = Path(digest).read_text().strip()
     except OSError as error:
-        raise ModelError(f"cannot run iverilog: {error}") from error
-    if result.returncode != 0 or not image.exists():
-        raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
-    return image
+        raise ModelError(f"cannot read the digest of the compiled model: {error}") from error
+    if built != source_digest(sources):
+        raise ModelError(f"the compiled model {image} was built from other sources; run make model-image")
+    return Path(image)
 
 
 def write_stimulus(path, conversions):
@@ -210,14 +227,15 @@ def run_model(image, parameters, conversions, folder, name):
         raise ModelError(f"no parameter file {parameters}")
     write_stimulus(stimulus, conversions)
     record.unlink(missing_ok=True)
-    command = ["vvp", "-n", str(image), f"+parameters={parameters}", f"+stimulus={stimulus}",
-               f"+codes={record}"]
+    image = Path(image)
+    simulator = ["vvp", "-n"] if image.suffix == ".vvp" else []
+    command = simulator + [str(image), f"+parameters={parameters}", f"+stimulus={stimulus}", f"+codes={record}"]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
-        raise ModelError(f"cannot run vvp: {error}") from error
+        raise ModelError(f"cannot run {command[0]}: {error}") from error
     output = result.stdout + result.stderr
-    if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
+    if result.returncode != 0 or FAILURE.search(output):
         raise ModelError(f"the model run {name} failed:\n{output.strip()}")
     if f"{len(conversions)} conversions" not in output:
         raise ModelError(f"the model run {name} did not finish:\n{output.strip()}")
@@ -324,7 +342,8 @@ def report(line):
 def figures(parameters, folder):
     """Every model row from one run of the model."""
     folder = Path(folder)
-    image = compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model_image()
 
     # every record in one stimulus, in order
     parts = []
@@ -382,7 +401,8 @@ def header(handle, command, parameters):
 
 def linearity(parameters, output, folder):
     folder = Path(folder)
-    image = compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model_image()
     static = static_parameters(parameters, folder)
     table = {}
     for mode, (label, _) in MODES.items():
@@ -412,7 +432,8 @@ def linearity(parameters, output, folder):
 
 def spectra(parameters, output, folder):
     folder = Path(folder)
-    image = compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model_image()
     rows = []
     for mode, (label, _) in MODES.items():
         # near F_S/2 without a filter, and where the filters pass otherwise
@@ -442,7 +463,8 @@ def spectra(parameters, output, folder):
 def spectrum(parameters, output, folder):
     """Bins of one no-filter record of a -1 dBFS tone near F_S/2, in dBFS."""
     folder = Path(folder)
-    image = compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model_image()
     cycles = coherent_cycles(SPECTRUM_RECORD)
     rate = sample_rate_hz(0)
     frequency = cycles / SPECTRUM_RECORD * rate
@@ -484,7 +506,8 @@ def sweep_frequencies(mode, count=40, start=10e3, stop=2e6):
 
 def notch_sweep(parameters, output, folder):
     folder = Path(folder)
-    image = compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model_image()
     lines = []
     for mode, (label, _) in MODES.items():
         frequencies = sweep_frequencies(mode)
@@ -518,6 +541,7 @@ def main(argv=None):
     command.add_argument("--out", required=True, help="folder for the build and the records")
     command = commands.add_parser("ideal-parameters", help="write the parameters of an ideal converter")
     command.add_argument("path")
+    commands.add_parser("digest", help="print the digest of the model's sources")
     for name in ("linearity", "spectra", "spectrum", "notch-sweep"):
         command = commands.add_parser(name, help=f"long {name} record")
         command.add_argument("parameters")
@@ -526,6 +550,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "digest":
+            print(source_digest())
+            return 0
         if args.command == "ideal-parameters":
             Path(args.path).write_text(ideal_parameters())
             report(f"wrote {args.path}")

@@ -1,4 +1,4 @@
-"""One ngspice process on one deck, driven through its pipe"""
+"""ngspice runs, in batch mode or through a pipe"""
 
 import re
 import subprocess
@@ -7,6 +7,27 @@ from pathlib import Path
 # ngspice falls back from one operating-point method to the next, and says so on the way.
 FALLBACK = re.compile(r"^\s*Warning: (dynamic gmin|true gmin|source) stepping failed", re.I)
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I | re.M)
+ERROR = re.compile(r"error|fatal|timestep too small|aborted|no such|not found|can't|cannot|singular", re.I)
+
+
+def error_lines(lines, error=ERROR):
+    """Lines that report an error, other than an operating-point fallback or an echoed command."""
+    return [line.strip() for line in lines
+            if error.search(line) and not FALLBACK.match(line) and not line.lstrip().startswith("ngspice")]
+
+
+def run_batch(deck, folder, failure, error=ERROR):
+    """Run one deck in batch mode into DECK.log, and raise failure on an error line or a bad exit."""
+    deck, folder = Path(deck), Path(folder)
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    bad = error_lines(text.splitlines(), error)
+    if status != 0 or bad:
+        raise failure(f"{deck.name}: {bad[0] if bad else f'ngspice exited with {status}'}; see {log}")
+    return text
 
 
 class Pipe:
@@ -51,8 +72,7 @@ class Pipe:
         else:
             raise self.failure(f"{self.name}: ngspice stopped; see {self.log.name}")
         self.log.flush()
-        bad = [line.strip() for line in lines
-               if self.error.search(line) and not FALLBACK.match(line) and not line.lstrip().startswith("ngspice")]
+        bad = error_lines(lines, self.error)
         if bad:
             raise self.failure(f"{self.name}: {bad[0]}; see {self.log.name}")
         return "".join(lines)

@@ -52,9 +52,11 @@ module model_testbench;
 
   // Note when the banks start to track
   real started_ns = -1.0;
+  // verilator lint_off LATCH
   always @(track)
     if (track === 16'hffff)
       started_ns = $realtime;
+  // verilator lint_on LATCH
 
   int    stimulus;
   int    line_number = 0;
@@ -64,20 +66,39 @@ module model_testbench;
   real   frequency_hz;
   real   phase_deg;
 
+  // Count the words of a line
+  function automatic int words_in(input string line);
+    int count;
+    bit in_word;
+    count = 0;
+    in_word = 1'b0;
+    for (int index = 0; index < line.len(); index++)
+      if (line[index] == " " || line[index] == "\t" || line[index] == 8'd10 || line[index] == 8'd13)
+        in_word = 1'b0;
+      else if (!in_word) begin
+        in_word = 1'b1;
+        count++;
+      end
+    return count;
+  endfunction
+
   // Read the next conversion, or return 0 at the end of the file
   function automatic bit read_conversion();
     string line;
-    string extra;
+    int words;
     int fields;
     while (!$feof(stimulus)) begin
       line = "";
       if ($fgets(line, stimulus) == 0)
         return 0;
       line_number++;
-      fields = $sscanf(line, "%d %f %f %f %f %s", next_mode, dc_v, amplitude_v, frequency_hz, phase_deg, extra);
-      if (fields == -1)
+      words = words_in(line);
+      if (words == 0)
         continue;
-      if (fields != 5 || next_mode < 0 || next_mode > 3)
+      // Icarus and Verilator count a missing trailing field differently, so
+      // the words are counted apart from the scan.
+      fields = $sscanf(line, "%d %f %f %f %f", next_mode, dc_v, amplitude_v, frequency_hz, phase_deg);
+      if (words != 5 || fields != 5 || next_mode < 0 || next_mode > 3)
         $fatal(1, "stimulus line %0d is garbled: %s", line_number, line);
       return 1;
     end

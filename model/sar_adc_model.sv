@@ -214,7 +214,7 @@ module sar_adc_model (
       return DUMMY;
     if (slot.len() == 2 && slot[0] >= "1" && slot[0] <= "7"
         && (slot[1] == "a" || slot[1] == "b"))
-      return 2 * (7 - (slot[0] - "0")) + (slot[1] == "b" ? 1 : 0);
+      return 2 * (7 - (int'(slot[0]) - int'("0"))) + (slot[1] == "b" ? 1 : 0);
     return -1;
   endfunction
 
@@ -264,6 +264,13 @@ module sar_adc_model (
   task automatic malformed(input string path, input int line_number, input string reason);
     $fatal(1, "%s:%0d: %s: %s", path, line_number, reason, source_line);
   endtask
+
+  // Find a NaN from its bits, because Verilator folds x != x to false
+  function automatic bit not_a_number(input real value);
+    logic [63:0] bits;
+    bits = $realtobits(value);
+    return bits[62:52] == 11'h7ff && bits[51:0] != 52'd0;
+  endfunction
 
   function automatic real number_word(input int index);
     string text;
@@ -405,7 +412,7 @@ module sar_adc_model (
           seed = integer_word(1);
         end else begin
           value = number_word(1);
-          if (value != value)
+          if (not_a_number(value))
             malformed(path, line_number, "not a number");
           case (keyword)
             0: vref = value;
@@ -423,7 +430,7 @@ module sar_adc_model (
         bank = integer_word(2);
         net = net_index(words[3]);
         value = number_word(4);
-        if (side < 0 || bank < 0 || bank >= BANKS || net < 0 || value != value || value <= 0.0)
+        if (side < 0 || bank < 0 || bank >= BANKS || net < 0 || not_a_number(value) || value <= 0.0)
           malformed(path, line_number, "bad side, bank, slot or capacitance");
         unit = unit_lines[side][bank];
         if (unit == UNITS)
@@ -437,7 +444,7 @@ module sar_adc_model (
         side = side_word(1);
         bank = integer_word(2);
         value = number_word(3);
-        if (side < 0 || bank < 0 || bank >= BANKS || value != value || value < 0.0)
+        if (side < 0 || bank < 0 || bank >= BANKS || not_a_number(value) || value < 0.0)
           malformed(path, line_number, "bad side, bank or capacitance");
         if (parasitic_seen[side][bank])
           malformed(path, line_number, "repeated");
@@ -448,7 +455,7 @@ module sar_adc_model (
           malformed(path, line_number, "expected side and fF");
         side = side_word(1);
         value = number_word(2);
-        if (side < 0 || value != value || value < 0.0)
+        if (side < 0 || not_a_number(value) || value < 0.0)
           malformed(path, line_number, "bad side or capacitance");
         if (node_seen[side])
           malformed(path, line_number, "repeated");
@@ -460,7 +467,7 @@ module sar_adc_model (
         side = side_word(1);
         net = net_index(words[2]);
         value = number_word(3);
-        if (side < 0 || net < 0 || net == DUMMY || value != value || value < 0.0)
+        if (side < 0 || net < 0 || net == DUMMY || not_a_number(value) || value < 0.0)
           malformed(path, line_number, "bad side, net or capacitance");
         if (compensation_seen[side][net])
           malformed(path, line_number, "repeated");
@@ -468,19 +475,19 @@ module sar_adc_model (
         compensation_seen[side][net] = 1;
         compensation_given = 1;
       end else if (keyword == RESISTANCE_ROW) begin
-        if (word_count != 3 || number_word(1) != number_word(1) || number_word(2) != number_word(2))
+        if (word_count != 3 || not_a_number(number_word(1)) || not_a_number(number_word(2)))
           malformed(path, line_number, "expected level and kOhm");
         if (number_word(2) <= 0.0)
           malformed(path, line_number, "resistance must be positive");
         add_row(RESISTANCE, number_word(1), 1e3 * number_word(2), path, line_number);
       end else if (keyword == TAP_DELAY_ROW) begin
-        if (word_count != 3 || !is_integer(words[1]) || number_word(2) != number_word(2))
+        if (word_count != 3 || !is_integer(words[1]) || not_a_number(number_word(2)))
           malformed(path, line_number, "expected bank count and ns");
         if (integer_word(1) < 1 || integer_word(1) > BANKS)
           malformed(path, line_number, "bank count outside 1 to 16");
         add_row(TAP_DELAY, integer_word(1), number_word(2), path, line_number);
       end else begin
-        if (word_count != 3 || number_word(1) != number_word(1) || number_word(2) != number_word(2))
+        if (word_count != 3 || not_a_number(number_word(1)) || not_a_number(number_word(2)))
           malformed(path, line_number, "expected level and mV");
         add_row(INJECTION, number_word(1), 1e-3 * number_word(2), path, line_number);
       end
@@ -495,10 +502,10 @@ module sar_adc_model (
       $fatal(1, "%s lacks compensation_ff", path);
     for (side = 0; side < SIDES; side++) begin
       if (!node_seen[side])
-        $fatal(1, "%s lacks node_ff of side %s", path, side ? "n" : "p");
+        $fatal(1, "%s lacks node_ff of side %s", path, side != 0 ? "n" : "p");
       for (bank = 0; bank < BANKS; bank++)
         if (unit_lines[side][bank] != UNITS || !parasitic_seen[side][bank])
-          $fatal(1, "%s lacks units or parasitic_ff of bank %0d side %s", path, bank, side ? "n" : "p");
+          $fatal(1, "%s lacks units or parasitic_ff of bank %0d side %s", path, bank, side != 0 ? "n" : "p");
     end
     if (table_rows[RESISTANCE] < 5)
       $fatal(1, "%s needs five levels or more of r_on_kohm", path);
@@ -544,7 +551,7 @@ module sar_adc_model (
             count += unit_net[side][bank][unit] == net;
         if (count != expected_units(net))
           $fatal(1, "%s: side %s holds %0d units on net %0d, not %0d", path,
-                 side ? "n" : "p", count, net, expected_units(net));
+                 side != 0 ? "n" : "p", count, net, expected_units(net));
       end
     end
 

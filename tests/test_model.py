@@ -1,6 +1,7 @@
 """Real-number model tests"""
 
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +14,9 @@ CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
-def image(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
-    print(f"compiling the model into {folder}")
-    return model.compile_model(folder)
+def image():
+    print(f"running the compiled model {model.IMAGE}")
+    return model.model_image()
 
 
 def parameters(folder, name, changes=(), extra=()):
@@ -34,7 +34,7 @@ def parameters(folder, name, changes=(), extra=()):
 
 def run(image, path, conversions):
     print(f"running {len(conversions)} conversions on {path.name}")
-    return model.run_model(image, path, conversions, image.parent, path.stem)
+    return model.run_model(image, path, conversions, path.parent, path.stem)
 
 
 def ideal_code(level):
@@ -158,6 +158,50 @@ def test_ideal_sndr_is_the_quantization_limit(image, tmp_path):
     sndr, _ = model.tone_spectrum(codes, cycles)
     print(f"ideal SNDR {sndr:.2f} dB")
     assert sndr == pytest.approx(6.02 * 9 + 1.76 - 1, abs=1.0)
+
+
+# simulators
+
+
+def test_icarus_gives_the_codes_of_the_compiled_model(image, tmp_path):
+    icarus = tmp_path / "model.vvp"
+    print(f"compiling the model with Icarus into {icarus}")
+    subprocess.run(["iverilog", "-g2012", "-s", model.TOP, "-o", str(icarus)] + [str(source) for source in model.SOURCES],
+                   check=True)
+    path = parameters(tmp_path, "noisy", [("noise_mv", "noise_mv 0.8"), ("offset_mv", "offset_mv 0.6"),
+                                          ("tap_delay_ns 16", "tap_delay_ns 16 5")])
+    conversions = model.rejection_conversions(2, 400e3) + model.tone_conversions(0, 64, 31) + model.ramp_conversions(3, 1)[::7]
+    compiled, compiled_held = run(image, path, conversions)
+    codes, held = model.run_model(icarus, path, conversions, tmp_path, "icarus")
+    assert codes.tolist() == compiled.tolist()
+    assert held == pytest.approx(compiled_held, abs=1e-9)
+
+
+def test_a_stale_or_missing_image_is_refused(tmp_path):
+    source = tmp_path / "source.sv"
+    source.write_text("module stale; endmodule\n")
+    image, digest = tmp_path / "image", tmp_path / "sources.sha256"
+    with pytest.raises(model.ModelError, match="missing"):
+        model.model_image(image, digest, [source])
+    image.write_text("")
+    with pytest.raises(model.ModelError, match="digest"):
+        model.model_image(image, digest, [source])
+    digest.write_text(model.source_digest([source]) + "\n")
+    assert model.model_image(image, digest, [source]) == image
+    source.write_text("module changed; endmodule\n")
+    with pytest.raises(model.ModelError, match="other sources"):
+        model.model_image(image, digest, [source])
+
+
+@pytest.mark.parametrize("line", ["1 0.1 0 0 0 7", "1 0.1 0 0", "5 0.1 0 0 0", "1 0.1 x 0 0"])
+def test_garbled_stimulus_fails(image, tmp_path, line):
+    path = parameters(tmp_path, "ideal")
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text(f"0 0.2 0 0 0\n{line}\n")
+    result = subprocess.run([str(image), f"+parameters={path}", f"+stimulus={stimulus}", f"+codes={tmp_path / 'codes.txt'}"],
+                            capture_output=True, text=True)
+    print((result.stdout + result.stderr).strip().splitlines()[0])
+    assert result.returncode != 0 and "garbled" in result.stdout + result.stderr
 
 
 # failures

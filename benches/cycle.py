@@ -36,6 +36,10 @@ PERIOD = 250e-9
 # held values to a few microvolts.
 SOLVER = ".option klu"
 
+# Every value is read where the nodes are still, and between edges the step
+# grows to this limit.
+LARGEST_STEP = 50e-9
+
 CONTROLS = """\
 * sequencer outputs of one sampling cycle
 {track_sources}
@@ -126,7 +130,7 @@ class Cycle(Pipe):
         """True when the converter's comparator decides xp > xn on its first decision."""
         lines = [f"alter vsp dc={self.vcm + differential_mv * 0.5e-3:.9g}", f"alter vsn dc={self.vcm - differential_mv * 0.5e-3:.9g}"]
         lines += [f"alter vtrim{4 - index} dc={level * self.vdd:g}" for index, level in enumerate(pins(code))]
-        lines.append(f"tran 1n {CLOCK_FALL + self.delay - 2e-9:g} 0 10n")
+        lines.append(f"tran 1n {CLOCK_FALL + self.delay - 2e-9:g} 0 {LARGEST_STEP:g}")
         measures = {"outp_level": "v(xadc.outp)", "outn_level": "v(xadc.outn)", "supply": "v(vdda)"}
         lines += [f"meas tran {name} find {what} at={DECISION_READ + self.delay:g}" for name, what in measures.items()]
         lines.append("destroy all")
@@ -154,7 +158,7 @@ class Cycle(Pipe):
             lines += [f"alter @v{net}[pulse] = [ {self.vdd:g} 0 {STEP_AT + self.delay:g} 1e-09 1e-09 1 2 ]" for net in STEP_PLATES]
             measures.update({"stepped_p": ("v(xadc.xp)", STEP_AFTER + self.delay), "stepped_n": ("v(xadc.xn)", STEP_AFTER + self.delay)})
             stop = STEP_AFTER
-        lines.append(f"tran 1n {stop + self.delay + 2e-9:g} 0 10n")
+        lines.append(f"tran 1n {stop + self.delay + 2e-9:g} 0 {LARGEST_STEP:g}")
         lines += [f"meas tran {name} find {what} at={time:g}" for name, (what, time) in measures.items()]
         lines.append("destroy all")
         if step:

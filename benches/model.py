@@ -154,11 +154,19 @@ def core_capacitances(folder, header, netlist):
     nodes = tops + ["xp", "xn"] + plates
     levels = {net: ("{vref}" if net[3] == "a" else "0") for net in plates}
     probes = [f"V_{node} {node} 0 dc {levels.get(node, '{vcm}')} ac 0" for node in nodes]
+
+    # Each run drives a p-side node in phase and an n-side node in quadrature,
+    # so that the currents of the second drive come out in the real part. Only
+    # off switches conduct between the two sides, and what they pass reaches
+    # no entry that the model reads.
+    pairs = [(f"t{bank}p", f"t{bank}n") for bank in range(BANKS)] + [("xp", "xn")]
+    currents = " ".join(f"imag(v_{node}#branch) real(v_{node}#branch)" for node in nodes)
     steps = []
-    for driven in tops + ["xp", "xn"]:
-        currents = " ".join(f"imag(v_{node}#branch)" for node in nodes)
-        steps += [f"* drive {driven}", f"alter v_{driven} ac = 1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
-                  f"wrdata capacitance_{driven}.txt {currents}", f"alter v_{driven} ac = 0", "destroy all"]
+    for first, second in pairs:
+        steps += [f"* drive {first} and {second}", f"alter v_{first} acmag = 1", f"alter v_{second} acmag = 1",
+                  f"alter v_{second} acphase = 90", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+                  f"wrdata capacitance_{first}_{second}.txt {currents}", f"alter v_{first} acmag = 0",
+                  f"alter v_{second} acmag = 0", f"alter v_{second} acphase = 0", "destroy all"]
     deck = folder / "capacitance.sp"
     deck.write_text(CAPACITANCE_DECK.format(
         header=header, netlist=probed, probes="\n".join(probes), tracks=" ".join(["track"] * BANKS),
@@ -166,17 +174,18 @@ def core_capacitances(folder, header, netlist):
     run_ngspice(deck, folder)
 
     matrix = {}
-    for driven in tops + ["xp", "xn"]:
-        path = folder / f"capacitance_{driven}.txt"
+    for first, second in pairs:
+        path = folder / f"capacitance_{first}_{second}.txt"
         table = read_wrdata(path)
-        columns = list(table)[1:]
-        if len(columns) != len(nodes):
-            raise BenchError(f"{path} holds {len(columns)} currents, not {len(nodes)}")
-        row = {}
-        for node, column in zip(nodes, columns):
-            value = float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
-            row[node] = -value if node == driven else value
-        matrix[driven] = row
+        for driven, part, sign in ((first, "imag", 1.0), (second, "real", -1.0)):
+            row = {}
+            for node in nodes:
+                column = f"{part}(v_{node}#branch)"
+                if column not in table:
+                    raise BenchError(f"{path} holds no current {column}")
+                value = sign * float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
+                row[node] = -value if node == driven else value
+            matrix[driven] = row
 
     return matrix
 

@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -124,15 +123,22 @@ def main():
 
     try:
         # trim the converter's own comparator, then read its offset at the corner
+        spent = {}
+        mark = model_bench.children_cpu()
         code = production_trim(folder, header, netlist)
         say(f"search found code {code}")
+        spent["search"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         offset = corner_offset(folder, header, netlist, code)
+        spent["offset"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         matrix = model_bench.core_capacitances(folder, header, netlist)
+        spent["core"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         totals, pedestals = corner_pedestals(folder, header, netlist, matrix, vref)
+        spent["pedestal"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
 
         # convert on transistors with that code
         inputs, transistor = transistor_codes(folder, header, netlist, code)
         say("transistors: " + " ".join(f"{value:+.4f} V -> {result}" for value, result in zip(inputs, transistor)))
+        spent["conversions"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
 
         # give the model this run's blocks and the converter's own offset
         lines = [f"# model parameters, corner {corner}, seed {seed}", f"vref_v {vref:g}", f"vcm_v {vcm:g}"]
@@ -141,16 +147,18 @@ def main():
         noise = model_bench.comparator_noise(folder, header, netlist)
         lines += [f"offset_mv {offset:.4f}", f"noise_mv {noise:.4f}", f"noise_seed {int(seed) + 1}"]
         lines += model_bench.sampler_parameters(folder / "sampler", header)
+        spent["noise and sampler"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         parameters = folder / "model_parameters.txt"
         parameters.write_text("\n".join(lines) + "\n")
         model = model_codes(parameters, inputs, folder / "model")
         say("model: " + " ".join(str(result) for result in model))
+        spent["model"] = model_bench.children_cpu() - mark
     except (BenchError, CycleError, model_bench.BenchError, MeasurementError, TrimError, OSError, ValueError) as problem:
         say(f"FAILED: {problem}")
         return 1
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"simulators used {used.ru_utime + used.ru_stime:.1f} s of CPU")
+    say(f"simulators used {model_bench.children_cpu():.1f} s of CPU: "
+        + ", ".join(f"{part} {seconds:.1f}" for part, seconds in spent.items()))
     differences = [abs(first - second) for first, second in zip(transistor, model)]
     print(f"trim_code = {code}")
     print(f"converter_offset_mv = {offset:.4f}")

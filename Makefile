@@ -37,7 +37,10 @@ model-image: build/model/sources.sha256
 
 build/model/sources.sha256: $(MODEL_SOURCES) | venv
 	rm -rf build/model
-	verilator --binary --timing -j 1 --top-module model_testbench -Mdir build/model -o model_testbench $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -j 1 --top-module model_testbench -Mdir build/model/objects -o model_testbench $(MODEL_SOURCES)
+	mv build/model/objects/model_testbench build/model/model_testbench
+	rm -rf build/model/objects
 	$(PYTHON) -m limpid.model digest > $@
 
 # generated array netlist, which must match the committed one

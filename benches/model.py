@@ -314,9 +314,17 @@ def inline_includes(text):
 
 
 def sampler_parameters(folder, header):
-    """On-resistance, tap delays, injection and droop from the sampler bench."""
+    """On-resistance, tap delays and droop from the sampler bench.
+
+    The model takes its injection from the converter, so the run stops after
+    the hold, before the bench's levels.
+    """
     folder.mkdir(exist_ok=True)
     deck = (ROOT / "benches" / "sampler.sp").read_text()
+    whole, held = (f"tran 25n {(sampler.T0 + stop) * 1e9:g}n" for stop in (sampler.STOP, sampler.HOLD_STOP))
+    if deck.count(whole) != 1:
+        raise BenchError(f"benches/sampler.sp holds no single '{whole}'")
+    deck = deck.replace(whole, held)
     title, body = deck.split("\n", 1)
     stdcells = Path(os.environ["PDK_ROOT"], STDCELLS)
     text = f"{title}\n.include \"{header}\"\n.include \"{stdcells}\"\n{inline_includes(body)}"

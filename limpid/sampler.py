@@ -19,12 +19,16 @@ TAP_EDGES = (250e-9, 500e-9, 750e-9, 1000e-9)
 BANKS_PER_TAP = 4
 TAP_READ = 1050e-9
 LEVELS = (-FULL, -FULL / 2, 0.0, FULL / 2, FULL)
-LEVEL_OPENS = tuple(1300e-9 + 150e-9 * index for index in range(len(LEVELS)))
-ALL_BANKS_OPEN = 2050e-9
+LEVEL_OPENS = tuple(2900e-9 + 150e-9 * index for index in range(len(LEVELS)))
+ALL_BANKS_OPEN = 1350e-9
 INPUT_LEAD = 0.5e-9
 HELD_DELAY = 45e-9
-DROOP_WINDOW = (2100e-9, 2600e-9)
-SHARED_WINDOW = (2700e-9, 3200e-9)
+DROOP_WINDOW = (1400e-9, 1900e-9)
+SHARED_WINDOW = (2000e-9, 2500e-9)
+
+# end of the deck's transient, and of the hold before the levels start
+STOP = 3560e-9
+HOLD_STOP = 2520e-9
 BANKS = 16
 
 # longest 12-tap holds, tap 0 of filter A or B

@@ -224,17 +224,25 @@ def test_rail_excursion_needs_supply():
 
 # whole bench
 
+def pwl_edges(deck, source):
+    """Instants after t0, in seconds, of the points of a source's pwl written as {t0 + N n}."""
+    line = re.search(rf"^{source} .*$", deck, re.M).group(0)
+    return [float(value) * 1e-9 for value in re.findall(r"\{t0 \+ ([0-9.]+)n\}", line)]
+
+
 def test_schedule_matches_bench():
     deck = (Path(__file__).resolve().parents[1] / "benches" / "sampler.sp").read_text()
     assert ".param t0 = 100n" in deck and ".param ramp = 0.1" in deck and ".param full = 0.45" in deck
     assert "{t0 + 250n * (1 + floor(bank / 4))}" in deck
-    assert "{t0 + 1300n + 150n * min(bank, 4)}" in deck
-    assert deck.count("{t0 + 2050.5n} 0)") == 16
-    eq_open = float(re.search(r"Veq .*\{t0 \+ ([0-9.]+)n\} 0\)", deck).group(1)) * 1e-9
-    share_close = float(re.search(r"Vshare .*\{t0 \+ ([0-9.]+)n\} \{vdd\}\)", deck).group(1)) * 1e-9
-    assert sampler.DROOP_WINDOW[1] < eq_open < share_close < sampler.SHARED_WINDOW[0]
+    assert "{t0 + 2900n + 150n * min(bank, 4)}" in deck
+    assert deck.count("{t0 + 1350.5n} 0") == 16 and sampler.ALL_BANKS_OPEN == pytest.approx(1350e-9)
+    eq_open, _, eq_close = pwl_edges(deck, "Veq")[1:4]
+    share_close, _, share_open = pwl_edges(deck, "Vshare")[1:4]
+    assert sampler.ALL_BANKS_OPEN < sampler.DROOP_WINDOW[0] < sampler.DROOP_WINDOW[1] < eq_open < share_close
+    assert share_close < sampler.SHARED_WINDOW[0] < sampler.SHARED_WINDOW[1] < sampler.HOLD_STOP < share_open < eq_close
+    assert eq_close < sampler.LEVEL_OPENS[0] and sampler.LEVEL_OPENS[-1] + sampler.HELD_DELAY < sampler.STOP
     assert sampler.TAP_EDGES[-1] < sampler.TAP_READ < 1100e-9
-
+    assert deck.count(f"tran 25n {(sampler.T0 + sampler.STOP) * 1e9:g}n") == 1
 
 
 def test_main_fails_without_results(tmp_path, monkeypatch):

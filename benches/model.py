@@ -138,6 +138,36 @@ def probed_netlist(netlist_text, tops):
     return "\n".join(lines[:start] + [header] + lines[end:]) + "\n", ports
 
 
+def pair_steps(first, second, nodes):
+    """Control lines of one AC run that drives first in phase and second in quadrature.
+
+    The currents of the second drive then come out in the real part. Only
+    off switches conduct between the two sides of the core, so with a p-side
+    and an n-side node the error is their conductance over omega, on entries
+    between the sides alone.
+    """
+    currents = " ".join(f"imag(v_{node}#branch) real(v_{node}#branch)" for node in nodes)
+    return [f"* drive {first} and {second}", f"alter v_{first} acmag = 1", f"alter v_{second} acmag = 1",
+            f"alter v_{second} acphase = 90", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+            f"wrdata capacitance_{first}_{second}.txt {currents}", f"alter v_{first} acmag = 0",
+            f"alter v_{second} acmag = 0", f"alter v_{second} acphase = 0", "destroy all"]
+
+
+def pair_rows(table, first, second, nodes, path):
+    """Rows of the capacitance matrix, in fF, for the two nodes that one AC run drove."""
+    rows = {}
+    for driven, part, sign in ((first, "imag", 1.0), (second, "real", -1.0)):
+        row = {}
+        for node in nodes:
+            column = f"{part}(v_{node}#branch)"
+            if column not in table or len(table[column]) != 1:
+                raise BenchError(f"{path} holds no single current {column}")
+            value = sign * float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
+            row[node] = -value if node == driven else value
+        rows[driven] = row
+    return rows
+
+
 def core_capacitances(folder, header, netlist):
     """Capacitance from each top plate and from xp and xn to every probed node, in fF."""
     tops = [f"t{bank}{side}" for side in SIDES for bank in range(BANKS)]
@@ -155,18 +185,10 @@ def core_capacitances(folder, header, netlist):
     levels = {net: ("{vref}" if net[3] == "a" else "0") for net in plates}
     probes = [f"V_{node} {node} 0 dc {levels.get(node, '{vcm}')} ac 0" for node in nodes]
 
-    # Each run drives a p-side node in phase and an n-side node in quadrature,
-    # so that the currents of the second drive come out in the real part. Only
-    # off switches conduct between the two sides, and what they pass reaches
-    # no entry that the model reads.
     pairs = [(f"t{bank}p", f"t{bank}n") for bank in range(BANKS)] + [("xp", "xn")]
-    currents = " ".join(f"imag(v_{node}#branch) real(v_{node}#branch)" for node in nodes)
     steps = []
     for first, second in pairs:
-        steps += [f"* drive {first} and {second}", f"alter v_{first} acmag = 1", f"alter v_{second} acmag = 1",
-                  f"alter v_{second} acphase = 90", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
-                  f"wrdata capacitance_{first}_{second}.txt {currents}", f"alter v_{first} acmag = 0",
-                  f"alter v_{second} acmag = 0", f"alter v_{second} acphase = 0", "destroy all"]
+        steps += pair_steps(first, second, nodes)
     deck = folder / "capacitance.sp"
     deck.write_text(CAPACITANCE_DECK.format(
         header=header, netlist=probed, probes="\n".join(probes), tracks=" ".join(["track"] * BANKS),
@@ -176,16 +198,7 @@ def core_capacitances(folder, header, netlist):
     matrix = {}
     for first, second in pairs:
         path = folder / f"capacitance_{first}_{second}.txt"
-        table = read_wrdata(path)
-        for driven, part, sign in ((first, "imag", 1.0), (second, "real", -1.0)):
-            row = {}
-            for node in nodes:
-                column = f"{part}(v_{node}#branch)"
-                if column not in table:
-                    raise BenchError(f"{path} holds no current {column}")
-                value = sign * float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
-                row[node] = -value if node == driven else value
-            matrix[driven] = row
+        matrix.update(pair_rows(read_wrdata(path), first, second, nodes, path))
 
     return matrix
 

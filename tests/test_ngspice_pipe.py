@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from limpid.ngspice_pipe import Pipe
+from limpid.ngspice_pipe import Pipe, run_batch
 
 ERROR = re.compile(r"error|fatal|aborted|no such|not found|can't|cannot|singular", re.I)
 
@@ -41,3 +41,21 @@ def test_an_error_line_fails(divider):
 def test_a_stopped_process_fails(divider):
     with pytest.raises(Failure, match="ngspice stopped"):
         divider.command("quit")
+
+
+# batch runs
+
+
+def test_a_batch_run_returns_its_log(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 dc 1.2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    text = run_batch(deck, tmp_path, Failure)
+    assert re.search(r"v\(b\) = 9\.0+e-01", text)
+    assert (tmp_path / "divider.log").read_text() == text
+
+
+def test_a_batch_run_with_an_error_fails(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nV1 a 0 dc 1.2\nR1 a 0 1k\n.control\nalter nosuchsource dc=1\nop\n.endc\n.end\n")
+    with pytest.raises(Failure, match="broken.sp"):
+        run_batch(deck, tmp_path, Failure)

@@ -32,9 +32,11 @@ STEP_PLATES = ("dac_pa7", "dac_na7")
 FOUR_TAP = (0, 0, 1, 0, 1, 1, 1, 2, 3, 3, 3, 0, 2, 2, 3, 2)
 PERIOD = 250e-9
 
-# KLU solves a cycle in about a fifth less CPU time than Sparse, with the same
-# held values to a few microvolts.
-SOLVER = ".option klu"
+# KLU solves a cycle in about a tenth less CPU time than Sparse, with the same
+# held values to a microvolt. The operating point of the tracking state comes
+# only through gmin stepping, and noopiter starts there at once, in 78 in place
+# of 179 iterations.
+SOLVER = ".option klu noopiter"
 
 # Every value is read where the nodes are still, and between edges the step
 # grows to this limit.

@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -38,7 +37,7 @@ def say(text):
 def production_trim(folder, header, netlist):
     """Find the code of the converter's own comparator at 27 C and 1.2 V."""
     overrides = f".temp {SEARCH_TEMP:g}\n.param vdd={SEARCH_VDD:g} vcm={SEARCH_VCM:g} mode=0"
-    cycle = Cycle("search", folder, converter_text(header, netlist, overrides, None), SEARCH_TEMP, SEARCH_VDD, SEARCH_VCM)
+    cycle = Cycle("search", folder, converter_text(header, netlist, overrides, None), SEARCH_VDD, SEARCH_VCM)
     try:
         def decide(code):
             answer = cycle.decide(0.0, code)
@@ -51,8 +50,8 @@ def production_trim(folder, header, netlist):
 
 def corner_offset(folder, header, netlist, code):
     """Offset of the converter's comparator with its code at the corner, on xp - xn, in mV."""
-    temperature, vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM"))
-    cycle = Cycle("corner", folder, converter_text(header, netlist, ".param mode=0", None), temperature, vdd, vcm)
+    vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VCM"))
+    cycle = Cycle("corner", folder, converter_text(header, netlist, ".param mode=0", None), vdd, vcm)
     try:
         count = 0
 
@@ -78,8 +77,8 @@ def corner_offset(folder, header, netlist, code):
 
 def corner_pedestals(folder, header, netlist, matrix, vref):
     """The converter's own node totals and pedestals at the corner, with the banks opening tap by tap."""
-    temperature, vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VCM"))
-    cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
+    vdd, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VCM"))
+    cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), vdd, vcm, four_tap=True)
     try:
         return model_bench.converter_pedestals(cycle, matrix, vref)
     finally:
@@ -104,7 +103,8 @@ def transistor_codes(folder, header, netlist, code):
 
 def model_codes(parameters, inputs, folder):
     """Codes of the model for the same DC inputs in 4-tap mode."""
-    image = model.compile_model(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = model.model_image()
     codes, _ = model.run_model(image, parameters, [(1, value, 0.0, 0.0, 0.0) for value in inputs], folder, "agreement")
     return [int(code) for code in codes]
 
@@ -123,15 +123,22 @@ def main():
 
     try:
         # trim the converter's own comparator, then read its offset at the corner
+        spent = {}
+        mark = model_bench.children_cpu()
         code = production_trim(folder, header, netlist)
         say(f"search found code {code}")
+        spent["search"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         offset = corner_offset(folder, header, netlist, code)
+        spent["offset"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         matrix = model_bench.core_capacitances(folder, header, netlist)
+        spent["core"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         totals, pedestals = corner_pedestals(folder, header, netlist, matrix, vref)
+        spent["pedestal"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
 
         # convert on transistors with that code
         inputs, transistor = transistor_codes(folder, header, netlist, code)
         say("transistors: " + " ".join(f"{value:+.4f} V -> {result}" for value, result in zip(inputs, transistor)))
+        spent["conversions"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
 
         # give the model this run's blocks and the converter's own offset
         lines = [f"# model parameters, corner {corner}, seed {seed}", f"vref_v {vref:g}", f"vcm_v {vcm:g}"]
@@ -140,16 +147,18 @@ def main():
         noise = model_bench.comparator_noise(folder, header, netlist)
         lines += [f"offset_mv {offset:.4f}", f"noise_mv {noise:.4f}", f"noise_seed {int(seed) + 1}"]
         lines += model_bench.sampler_parameters(folder / "sampler", header)
+        spent["noise and sampler"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         parameters = folder / "model_parameters.txt"
         parameters.write_text("\n".join(lines) + "\n")
         model = model_codes(parameters, inputs, folder / "model")
         say("model: " + " ".join(str(result) for result in model))
+        spent["model"] = model_bench.children_cpu() - mark
     except (BenchError, CycleError, model_bench.BenchError, MeasurementError, TrimError, OSError, ValueError) as problem:
         say(f"FAILED: {problem}")
         return 1
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"simulators used {used.ru_utime + used.ru_stime:.1f} s of CPU")
+    say(f"simulators used {model_bench.children_cpu():.1f} s of CPU: "
+        + ", ".join(f"{part} {seconds:.1f}" for part, seconds in spent.items()))
     differences = [abs(first - second) for first, second in zip(transistor, model)]
     print(f"trim_code = {code}")
     print(f"converter_offset_mv = {offset:.4f}")

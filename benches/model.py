@@ -20,6 +20,7 @@ from cycle import STDCELLS, Cycle, CycleError, converter_text  # noqa: E402
 from limpid import sampler  # noqa: E402
 from limpid.cdac_netlist import BANKS, SIDES, bank_units, bottom_plate_nets, compensation_sizes  # noqa: E402
 from limpid.measure import MeasurementError, read_wrdata  # noqa: E402
+from limpid.ngspice_pipe import run_batch  # noqa: E402
 
 PROBE_HZ = 1e6
 NOISE_START_HZ = 1e3
@@ -31,7 +32,6 @@ WHITE_BAND_HZ = (1e7, 1e9)
 INTEGRATION_WINDOW_S = 1e-9
 FULL_SCALE_V = 0.9
 BANKS_TRACKING = (16, 12, 8, 4)
-ERROR = re.compile(r"error|fatal|timestep too small|aborted|no such|not found|can't|cannot|singular", re.I)
 
 CAPACITANCE_DECK = """\
 * core capacitances at hold
@@ -110,14 +110,7 @@ def say(text):
 
 def run_ngspice(deck, folder):
     """Run one deck in batch mode and refuse a run that reports an error."""
-    log = folder / (deck.stem + ".log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    bad = [line.strip() for line in text.splitlines() if ERROR.search(line) and not line.lstrip().startswith("ngspice")]
-    if status != 0 or bad:
-        raise BenchError(f"{deck.name}: {bad[0] if bad else f'ngspice exited with {status}'}; see {log}")
-    return text
+    return run_batch(deck, folder, BenchError)
 
 
 def core_ports(netlist_text):
@@ -145,6 +138,36 @@ def probed_netlist(netlist_text, tops):
     return "\n".join(lines[:start] + [header] + lines[end:]) + "\n", ports
 
 
+def pair_steps(first, second, nodes):
+    """Control lines of one AC run that drives first in phase and second in quadrature.
+
+    The currents of the second drive then come out in the real part. Only
+    off switches conduct between the two sides of the core, so with a p-side
+    and an n-side node the error is their conductance over omega, on entries
+    between the sides alone.
+    """
+    currents = " ".join(f"imag(v_{node}#branch) real(v_{node}#branch)" for node in nodes)
+    return [f"* drive {first} and {second}", f"alter v_{first} acmag = 1", f"alter v_{second} acmag = 1",
+            f"alter v_{second} acphase = 90", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+            f"wrdata capacitance_{first}_{second}.txt {currents}", f"alter v_{first} acmag = 0",
+            f"alter v_{second} acmag = 0", f"alter v_{second} acphase = 0", "destroy all"]
+
+
+def pair_rows(table, first, second, nodes, path):
+    """Rows of the capacitance matrix, in fF, for the two nodes that one AC run drove."""
+    rows = {}
+    for driven, part, sign in ((first, "imag", 1.0), (second, "real", -1.0)):
+        row = {}
+        for node in nodes:
+            column = f"{part}(v_{node}#branch)"
+            if column not in table or len(table[column]) != 1:
+                raise BenchError(f"{path} holds no single current {column}")
+            value = sign * float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
+            row[node] = -value if node == driven else value
+        rows[driven] = row
+    return rows
+
+
 def core_capacitances(folder, header, netlist):
     """Capacitance from each top plate and from xp and xn to every probed node, in fF."""
     tops = [f"t{bank}{side}" for side in SIDES for bank in range(BANKS)]
@@ -161,11 +184,11 @@ def core_capacitances(folder, header, netlist):
     nodes = tops + ["xp", "xn"] + plates
     levels = {net: ("{vref}" if net[3] == "a" else "0") for net in plates}
     probes = [f"V_{node} {node} 0 dc {levels.get(node, '{vcm}')} ac 0" for node in nodes]
+
+    pairs = [(f"t{bank}p", f"t{bank}n") for bank in range(BANKS)] + [("xp", "xn")]
     steps = []
-    for driven in tops + ["xp", "xn"]:
-        currents = " ".join(f"imag(v_{node}#branch)" for node in nodes)
-        steps += [f"* drive {driven}", f"alter v_{driven} ac = 1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
-                  f"wrdata capacitance_{driven}.txt {currents}", f"alter v_{driven} ac = 0", "destroy all"]
+    for first, second in pairs:
+        steps += pair_steps(first, second, nodes)
     deck = folder / "capacitance.sp"
     deck.write_text(CAPACITANCE_DECK.format(
         header=header, netlist=probed, probes="\n".join(probes), tracks=" ".join(["track"] * BANKS),
@@ -173,29 +196,27 @@ def core_capacitances(folder, header, netlist):
     run_ngspice(deck, folder)
 
     matrix = {}
-    for driven in tops + ["xp", "xn"]:
-        path = folder / f"capacitance_{driven}.txt"
-        table = read_wrdata(path)
-        columns = list(table)[1:]
-        if len(columns) != len(nodes):
-            raise BenchError(f"{path} holds {len(columns)} currents, not {len(nodes)}")
-        row = {}
-        for node, column in zip(nodes, columns):
-            value = float(table[column][0]) / (2 * math.pi * PROBE_HZ) * 1e15
-            row[node] = -value if node == driven else value
-        matrix[driven] = row
+    for first, second in pairs:
+        path = folder / f"capacitance_{first}_{second}.txt"
+        matrix.update(pair_rows(read_wrdata(path), first, second, nodes, path))
 
     return matrix
 
 
+def bank_sampled(matrix, side, bank):
+    """Capacitance of one bank that holds its sampled charge, in fF.
+
+    Share shorts the bank to the side's other banks and to its comparator
+    node, so its coupling to those holds no charge of its own.
+    """
+    row = matrix[f"t{bank}{side}"]
+    shorted = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank) + row[f"x{side}"]
+    return row[f"t{bank}{side}"] - shorted
+
+
 def sampled_capacitance(matrix, side):
     """Capacitance of a side's banks that holds the sampled charge, in fF."""
-    sampled = 0.0
-    for bank in range(BANKS):
-        row = matrix[f"t{bank}{side}"]
-        shorted = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank) + row[f"x{side}"]
-        sampled += row[f"t{bank}{side}"] - shorted
-    return sampled
+    return sum(bank_sampled(matrix, side, bank) for bank in range(BANKS))
 
 
 def core_parameters(matrix, totals):
@@ -207,6 +228,7 @@ def core_parameters(matrix, totals):
     lines = []
     for side in SIDES:
         plates = bottom_plate_nets(side)
+        sampled = 0.0
         for bank in range(BANKS):
             top = f"t{bank}{side}"
             row = matrix[top]
@@ -221,12 +243,13 @@ def core_parameters(matrix, totals):
             dummy = sum(units[slot] for slot in slots if slot != "dummy") / (len(slots) - 1) if "dummy" in slots else 0.0
             for slot in slots:
                 lines.append(f"unit_ff {side} {bank} {slot} {units.get(slot, dummy):.4f}")
-            same_side = sum(row[f"t{other}{side}"] for other in range(BANKS) if other != bank)
-            parasitic = row[top] - sum(row[net] for net in plates) - same_side - row[f"x{side}"] - dummy
+            held = bank_sampled(matrix, side, bank)
+            sampled += held
+            parasitic = held - sum(row[net] for net in plates) - dummy
             lines.append(f"parasitic_ff {side} {bank} {parasitic:.4f}")
         row = matrix[f"x{side}"]
         compensation = {net: row[net] for net in plates}
-        node = totals[side] - sampled_capacitance(matrix, side) - sum(compensation.values())
+        node = totals[side] - sampled - sum(compensation.values())
         lines.append(f"node_ff {side} {node:.4f}")
         for net in compensation_sizes():
             if net.endswith(side):
@@ -267,9 +290,13 @@ def converter_pedestals(cycle, matrix, vref):
     switches' channels and the other junctions on the node change with its
     level, by about 0.4 % of the total over the step at slow_cold.
     """
-    runs = {level: (cycle.shared_and_step(level) if level == 0.0 else cycle.shared(level) + (None,))
-            for level in INJECTION_LEVELS_V}
-    steps = runs[0.0][2]
+    runs = {}
+    for level in INJECTION_LEVELS_V:
+        if level == 0.0:
+            held, shared, steps = cycle.shared_and_step(level)
+            runs[level] = held, shared
+        else:
+            runs[level] = cycle.shared(level)
     totals = {}
     for side, step in zip(SIDES, steps):
         net = f"bp7a{side}"
@@ -285,7 +312,7 @@ def converter_pedestals(cycle, matrix, vref):
     say(f"core: xp and xn take {ratio[0]:.4f} and {ratio[1]:.4f} of the sampled charge")
     pedestals = []
     for level in INJECTION_LEVELS_V:
-        held, shared, _ = runs[level]
+        held, shared = runs[level]
         pedestals.append((held, (shared / mean_ratio - held) * 1e3))
     say("converter: pedestals " + ", ".join(f"{step:+.3f} mV at {level:+.3f} V" for level, step in pedestals))
     return totals, pedestals
@@ -300,9 +327,17 @@ def inline_includes(text):
 
 
 def sampler_parameters(folder, header):
-    """On-resistance, tap delays, injection and droop from the sampler bench."""
+    """On-resistance, tap delays and droop from the sampler bench.
+
+    The model takes its injection from the converter, so the run stops after
+    the hold, before the bench's levels.
+    """
     folder.mkdir(exist_ok=True)
     deck = (ROOT / "benches" / "sampler.sp").read_text()
+    whole, held = (f"tran 25n {(sampler.T0 + stop) * 1e9:g}n" for stop in (sampler.STOP, sampler.HOLD_STOP))
+    if deck.count(whole) != 1:
+        raise BenchError(f"benches/sampler.sp holds no single '{whole}'")
+    deck = deck.replace(whole, held)
     title, body = deck.split("\n", 1)
     stdcells = Path(os.environ["PDK_ROOT"], STDCELLS)
     text = f"{title}\n.include \"{header}\"\n.include \"{stdcells}\"\n{inline_includes(body)}"
@@ -362,8 +397,8 @@ def main():
         matrix = core_capacitances(folder, header, netlist)
         say("core: capacitances read from the extracted core at hold")
         spent["core"], mark = children_cpu() - mark, children_cpu()
-        temperature, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-        cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), temperature, vdd, vcm, four_tap=True)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        cycle = Cycle("pedestal", folder, converter_text(header, netlist, ".param mode=1", None), vdd, vcm, four_tap=True)
         try:
             totals, pedestals = converter_pedestals(cycle, matrix, vref)
         finally:

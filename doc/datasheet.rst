@@ -390,16 +390,16 @@ Area
      - Area
      - Where the figure comes from
    * - CDAC core (512 units, 16 samplers, share and eq switches, compensation capacitors)
-     - 234.42 by 160.44 um, 37,610 um2 (0.0376 mm2)
-     - drawn by layout/cdac_core.py; the LVS figure cdac_core.area_um2 of the drawn core's sign-off, against 0.04 mm2
+     - 234.42 by 165.64 um, 38,830 um2 (0.0388 mm2)
+     - drawn by layout/cdac_core.py; the LVS figure cdac_core.area_um2 of the drawn core's sign-off, held to 0.04 mm2 by a goal
    * - Sequencer
      - 11,379.9 um2 of core, 8,427.9 um2 of cells
      - the stock OpenROAD flow's last run (``python3 flow/sequencer_flow.py``, core_area_um2 and cell_area_um2)
    * - Whole converter
-     - about 53,800 um2 (0.054 mm2), an estimate
+     - about 55,000 um2 (0.055 mm2), an estimate
      - see below, against 0.07 mm2
 
-The whole converter has not been drawn, so its area is an estimate. The comparator, the 30 bottom-plate drivers, the standard cells of the analog top level and the vcm decoupling capacitor were counted from their netlists: each MOS as W times (L + 0.68 um), with the 0.34 um diffusions of its netlist line, each MIM capacitor at its drawn size, and each standard cell at its size in the kit's LEF. That gives 1,202 um2 (comparator devices 48 um2, trim capacitors 167 um2, drivers 43 um2, cells 319 um2, vcm capacitor 625 um2). Four times that, for spacing, wells, guard rings and local routing, is 4,808 um2. With the core and the sequencer's core the sum is 53,798 um2, which leaves about 16,000 um2 of the 0.07 mm2 budget for the routing between the blocks, which is not counted.
+The whole converter has not been drawn, so its area is an estimate. The comparator, the 30 bottom-plate drivers, the standard cells of the analog top level and the vcm decoupling capacitor were counted from their netlists: each MOS as W times (L + 0.68 um), with the 0.34 um diffusions of its netlist line, each MIM capacitor at its drawn size, and each standard cell at its size in the kit's LEF. That gives 1,202 um2 (comparator devices 48 um2, trim capacitors 167 um2, drivers 43 um2, cells 319 um2, vcm capacitor 625 um2). Four times that, for spacing, wells, guard rings and local routing, is 4,808 um2. With the core and the sequencer's core the sum is 55,018 um2, which leaves about 15,000 um2 of the 0.07 mm2 budget for the routing between the blocks, which is not counted.
 
 Plots
 -----
@@ -417,7 +417,7 @@ Plots
 .. figure:: cdac_core_layout.png
    :width: 800px
 
-   The drawn CDAC core, 234.42 by 160.44 um, drawn by layout/cdac_core.py.
+   The drawn CDAC core, 234.42 by 165.64 um, drawn by layout/cdac_core.py.
 
 Known limits
 ------------

@@ -365,7 +365,7 @@ From the extracted core (``signoff run signoff/cdac_core.toml``, and ``signoff s
      - 6.58
      - 0.16
 
-The drawn core measures 234.42 by 160.44 um (0.0376 mm2, against 0.04 mm2), with zero DRC errors in the kit's deck and an LVS match. The worst bank-to-bank top-plate coupling is 0.51 fF, 0.16 % of a bank (against 0.2 %).
+The drawn core measured 234.42 by 160.44 um (0.0376 mm2, against 0.04 mm2) in these runs, with zero DRC errors in the kit's deck and an LVS match. Redrawn with the schematic's finger counts, it measures 234.42 by 165.64 um (0.0388 mm2), and its figures at the locked corners come from CI (README, Results). The worst bank-to-bank top-plate coupling is 0.51 fF, 0.16 % of a bank (against 0.2 %).
 
 Converter
 ^^^^^^^^^

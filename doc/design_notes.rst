@@ -233,4 +233,61 @@ Pedestal counted twice
    The agreement bench first gave the model the converter's threshold as found at its input, which holds the sampler's pedestal at zero input (about 2 mV at typical) as well as the comparator's offset, while the model added the pedestal as well. The bench now reads xp - xn at the threshold input, without the trim code's kick because the model has no trim capacitors, and gives the model that.
 
 Planted sampler slip not counted as caught
-   In CI on commit 48f05df the slipped sampler (inner NMOS at 18 um) drooped so much that in 13 of the 24 model runs the ramp never reached code 0 or 511, and the model refused to give DNL and INL, so signoff did not count the slip as caught. A ramp that misses codes now counts them as missing codes (DNL -1), so such a converter fails its rows with a figure. In CI on commits 26b3005 and c0f1dd5 the slip was caught by inl: 0.58 to 46.9 LSB over its 24 model runs, 2.81 LSB at typical, sample 1.
+   In CI on commit 48f05df the slipped sampler (inner NMOS at 18 um) drooped so much that in 13 of the 24 model runs the ramp never reached code 0 or 511, and the model refused to give DNL and INL, so signoff did not count the slip as caught. A ramp that misses codes now counts them as missing codes (DNL -1), so such a converter fails its rows with a figure. In CI on commits 26b3005 and c0f1dd5 the slip was caught by inl: 0.58 to 46.9 LSB over its 24 model runs, 2.81 LSB at typical, sample 1. The slip is now aimed at nominal_inl, three runs in place of 24 (Sampler slip against the nominal INL).
+
+Where a model run's time went
+   A model run of the nominal part at typical took 121.4 s of simulator CPU, 124.9 s of user and system time in all (``/usr/bin/time -v signoff sim signoff/limpid_sar.toml model --corner typical --samples 0 -j 1 --out /tmp/runs/model/base_typical``, commit 74d991d, with one other run of mine and other simulations on the machine, load about 5 on 8 cores): capacitance matrix 6.6 s, converter cycles 54.2 s, trim 8.5 s, noise 0.3 s, sampler 10.5 s, the model in Icarus 41.3 s. At slow_cold the same run took 121.5 s (core 7.2, converter 53.3, trim 8.8, sampler 10.2, model 41.6), and at fast_hot 163.1 s with the machine busier (core 24.1, converter 58.3, trim 9.4, sampler 11.0, model 59.8). Mismatch sample 1 at typical (``--samples 2``, out /tmp/runs/model/base_typical_s2) took 155.2 s (core 10.0, converter 56.1, trim 20.4, sampler 13.9, model 54.5). ``signoff sim`` refuses ``--samples 1`` ("--samples 0, or 2 or more"), so the single runs here are of the nominal part (``--samples 0``), which the header shows as mos_tt in place of mos_tt_mismatch.
+
+The model in Verilator
+   The model, its testbench and the sequencer are now compiled once by Verilator 5.046 (``make model-image``, part of ``make build``, 38.8 s of user CPU, 612 kB kept in build/model), with a SHA-256 digest of the three sources beside the binary, and limpid.model refuses an image whose digest does not match. On the parameter files of the base runs at typical and slow_cold (``python3 -m limpid.model figures .../model_parameters.txt --out ...``) the compiled model gave the same codes, byte for byte, for the figures record (with the comparator's noise, so ``$dist_normal`` draws alike) and for the 50,136 ramp conversions, in 1.2 to 1.3 CPU-seconds against 41.3 to 41.6 with Icarus. Three things had to change for Verilator: its ``$sscanf`` returns -1 when a trailing ``%s`` finds nothing, where Icarus returns the count, so the testbench counts a stimulus line's words apart from the scan; it folds ``value != value`` to false, so the parameter reader finds a NaN from its bits (the test of "vref_v 0.9x" caught this); and a comment that begins with "Verilator" is read as a pragma. A test compiles the model with Icarus and checks that both give the same codes and held values on a record with noise, offset and tap delay.
+
+Dead clock pad in the cycle decks
+   The cycle decks remove the sequencer but kept the harness's 4 MHz clock and its reset edge, whose pad buffers drive nothing there. One 4-tap cycle at -0.9 V (the model bench's pedestal deck at typical, alone in ngspice, machine loaded) took 21.6 CPU-seconds with 682 accepted and 189 rejected timepoints, 17.4 s with the clock and reset held still (426 and 116), 19.7 s with KLU alone, and 16.0 s with both (432 and 117). xp and xn at the read moved by 3.6 and 1 uV, 0.001 LSB. The cycle decks now hold both pads still and set ``.option klu``.
+
+Largest step of the cycle decks
+   With both of the above, a largest step of 50 ns in place of 10 ns took the same cycle from 16.0 to 11.8 CPU-seconds (374 and 120 timepoints), and xp moved by 2 uV. In the model bench at typical the pedestals read -3.324, +1.484 and +6.302 mV and the totals 6044.0 and 6032.8 fF, as before to the last digit (``signoff sim ... model --corner typical --samples 0 -j 1 --out /tmp/runs/model/v2_typical``); converter 26.8 s, the run 56.8 s of simulator CPU.
+
+Capacitance matrix in half the AC runs
+   The matrix took 34 AC runs, one for each driven top plate and for xp and xn, each with its own operating point (about 0.27 s each and 1.3 s to load). Each run now drives a bank's p-side top plate in phase and its n-side top plate in quadrature (``acphase = 90``), so that the n side's currents come out in the real part: 17 runs. Only off switches conduct between the two sides, so the error is their conductance over omega, and it lands only on entries between the sides and on xp's and xn's own capacitance, which the model does not read (xp's own capacitance moved by 0.024 fF of 577 fF through the eq switch). Every parameter written from the matrix moved by at most 0.0012 fF (typical, against the 34-run matrix of the base run). The capacitance deck took 4.7 s against 9.0 s.
+
+Sampler run of the model
+   The model takes the sampler's on-resistance, tap delays and droop, and its injection from the converter, so the bench's five levels, a third of its timepoints, were spent for nothing in every model run. The sampler bench now runs the levels after the hold (after share opens and eq closes again, in the sequencer's order), and the model's copy stops at the end of the hold: 614 timepoints against 1,080. On the sampler bench itself (``signoff sim signoff/limpid_sar.toml sampler --corner typical,fast_hot --samples 0``) every figure stayed within its last printed digit but injection_lsb (0.2194 to 0.2195 at typical, 0.503 to 0.5032 at fast_hot), injection_all_banks_lsb (3.967 to 3.972 at fast_hot) and rail_excursion_v (0.04761 to 0.04784 at fast_hot); mos_voltage_max_v read 1.247 and 1.368 V as before. The whole bench grew from 1,080 to 1,185 timepoints.
+
+
+Rows on the nominal part
+   nominal_dnl and nominal_inl read model.dnl_lsb and model.inl_lsb at the three locked corners with no ``samples`` key, at most 0.7 and 1.0 LSB. signoff runs a bench for such a row on the part without mismatch: a run with ``--samples 0`` writes its folder as ``typical`` (not ``typical_sample_N``), its header takes ``mos_tt`` and ``cap_typ`` in place of ``mos_tt_mismatch`` and ``cap_typ_mismatch``, and the comparator's trim search finds code 0 with an offset of -0.030 mV at typical, as a symmetric part must. With ``--samples 2`` signoff ran the three nominal runs beside the six sample runs and judged the new rows on them alone ("row nominal_inl, met on the schematic: 0.6152 LSB (at most 1) at typical; 3 values from 0.5778 to 0.6152", run final_s2 below). On the nominal part the model reads DNL 0.334, 0.368 and 0.343 LSB and INL 0.615, 0.611 and 0.578 LSB at typical, slow_cold and fast_hot (``signoff sim signoff/limpid_sar.toml model --corner typical --samples 0 -j 1``, and the same at slow_cold and fast_hot, runs v4_typical, v3_slow_cold and v3_fast_hot; the same figures as on commit 74d991d).
+
+Sampler slip against the nominal INL
+   The sampler slip (tests/faults/sampler_inner_width.patch) now fails nominal_inl, 3 model runs in place of the 24 of inl. In a copy of the tree with the patch applied (``signoff sim signoff/limpid_sar.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out /tmp/runs/model/fault_nominal``) the nominal part read INL 0.575, 0.615 and 37.02 LSB and DNL 0.367, 0.368 and 1.000 LSB at typical, slow_cold and fast_hot: caught at fast_hot, where the slipped inner NMOS droops 98,000 V/s before share against 8,700 V/s in the clean part and the ramps miss the end codes. At typical and slow_cold the slip leaves INL within 0.04 LSB of the clean part, so the catch rests on fast_hot alone; it moves the 4-tap rejection from 45.2 to 41.1 dB at typical and filter B's from 54.2 to 19.6 dB at fast_hot as well. The patch's description now names the nominal_inl row and fast_hot.
+
+Operating point of the cycle decks
+   Every cycle starts from an operating point with every bank tracking, which ngspice reached only after its first Newton attempt failed and dynamic gmin stepping took over: 179 iterations (0.73 s of analysis) for the pedestal deck at typical. With ``.option noopiter`` it starts with gmin stepping: 78 iterations (0.37 s), and a whole cycle at -0.9 V gave the same xp and xn to the printed digit (0.1954097 and 1.010543 V) and the same 374 accepted timepoints, with 1,856 in place of 1,957 iterations (9.8 against 11.8 CPU-seconds, machine loaded). The model bench runs three such operating points and the agreement bench about fifteen.
+
+
+The agreement bench's own part
+   Everything but the eight conversions (the production trim and offset searches on the whole converter, the capacitance matrix, the pedestal cycle, the noise and sampler runs and the model) took 211.5 CPU-seconds on commit 74d991d and 111.7 s now, both run side by side on the same part (typical, sample 1, header and netlist of the run below) by a script that calls the bench's own functions in turn: search 61.2 and 36.2 s, offset 50.4 and 30.1 s, core 10.9 and 6.4 s, pedestal 73.2 and 30.9 s, noise and sampler 15.4 and 8.2 s, model 0.3 and 0.0 s. Both found code 0, an offset of +1.165 mV on xp - xn from four decisions, and pedestals of -3.331, +1.457 and +6.227 mV. The searches gain from the cycle decks' still pads, KLU, 50 ns step and noopiter, as the pedestal does.
+
+Agreement at typical
+   ``signoff sim signoff/limpid_sar.toml agreement --corner typical --samples 2 -j 2 --out /tmp/runs/model/agreement_v1`` (before noopiter, two runs of mine and other simulations on the machine): model_agreement 1 LSB in both samples, trim codes 0 and 4, converter offsets +1.165 and +0.980 mV on xp - xn, the same pedestals as the model bench on commit 74d991d for the same samples to 1 uV. The bench printed 751.4 and 788.2 s of simulator CPU: search 33.9 and 35.2, offset 30.1 and 32.1, core 5.3 and 6.6, pedestal 29.3 and 31.9, conversions 644.7 and 672.4, noise and sampler 8.1 and 10.0, model 0.0 s. Its own part was 106.7 and 115.8 s of that; the conversions are the other 86 %.
+
+Model run at every corner
+   ``/usr/bin/time signoff sim signoff/limpid_sar.toml model --corner typical,slow_cold,fast_hot --samples 2 -j 2 --out /tmp/runs/model/final_s2`` on commit 19fc2af ran nine runs, the nominal part too, because nominal_dnl and nominal_inl carry no samples key: 607.5 CPU-seconds in all (601.8 user, 5.7 system, 333 s wall, two runs of mine at a time and other simulations on the machine, load 3.5 to 4.5 on 8 cores). Simulator CPU of each run, from the bench's own line (core, converter, trim, noise, sampler, model):
+
+   ==================  =====  ====  =========  ====  =====  =======  =====
+   run                 total  core  converter  trim  noise  sampler  model
+   ==================  =====  ====  =========  ====  =====  =======  =====
+   typical             56.5   5.8   30.2       10.3  0.4    8.7      1.1
+   typical sample 1    71.7   7.0   35.2       17.7  0.6    9.3      1.8
+   typical sample 2    61.9   8.0   33.8       10.0  0.4    8.0      1.9
+   slow_cold           62.8   5.0   37.9       11.3  0.3    7.2      1.2
+   slow_cold sample 1  77.7   7.8   36.9       22.9  0.5    8.4      1.3
+   slow_cold sample 2  72.8   7.8   40.9       13.0  0.5    8.7      1.8
+   fast_hot            61.8   12.2  28.5       11.0  0.4    8.4      1.4
+   fast_hot sample 1   69.7   15.3  26.0       18.3  0.6    8.2      1.3
+   fast_hot sample 2   63.9   7.0   29.5       13.6  0.4    11.9     1.5
+   ==================  =====  ====  =========  ====  =====  =======  =====
+
+   On commit 74d991d typical sample 1 took 155.2 s in the same way (core 10.0, converter 56.1, trim 20.4, noise 0.4, sampler 13.9, model 54.5); sample 2 of that run started after the model and the cycle decks had changed, so it is no baseline. Between the two sample-1 runs the parameter file moved by at most 0.0001 fF in a parasitic, 0.0012 fF in a node total, 0.3 uV in a pedestal and 0.2 % in the droop before share (21.60 to 21.64 V/s, the sampler schedule), and every model figure is the same to the printed digit (rejection_4tap_db 41.63, rejection_b_db and rejection_a_db 54.19, sndr_db 51.9, dnl_lsb 0.376, inl_lsb 0.6152), as are the nominal figures at all three corners. The same capacitance deck read 5.0 to 15.3 s and the same cycle at -0.9 V 9.8 to 13.7 s on this shared machine, so a CPU time here carries about +-40 % of load; the counts (timepoints, iterations, AC runs) above are the firmer measure. The ceiling of 1 CPU-minute is met by the nominal part at typical only. The converter cycles (26 to 41 s) are now 3 transients of about 1,850 Newton iterations each, 90 % of them within 25 ns of the five edges of a 4-tap cycle, and 87 % of their time is device evaluation; the comparator's trim (10 to 23 s with mismatch) is the comparator trim bench's own search, which the model bench calls unchanged.
+
+Settings that did nothing
+   A print step of 10 ns in place of 1 ns in the cycle decks (``tran 10n`` with the same 50 ns largest step) gave the identical 1,856 iterations and 374 timepoints.

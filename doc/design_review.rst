@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows, and findings 23 to 27 from building the model and its agreement bench. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
+The architecture was reviewed before any circuit was drawn, from the specification and the plan alone. The reviews worked concrete cases by hand from the kit's process data and model files, and no circuit was simulated for them. Findings 1 to 7 changed the plan before design work began. Finding 8 came from the first sampler benches and led to bootstrapped samplers, which findings 9 to 13 then faulted. A second review of the plan (findings 14 to 19) brought the transmission-gate samplers back, added gain compensation and gave the drawn core its own row. Findings 20 to 22 come from a later reading of the plan and its rows, findings 23 to 27 from building the model and its agreement bench, and findings 28 to 32 from a third review of the plan once every row was built. The last column names the bench or run that covers each finding. Figures marked as hand estimates are to be replaced by simulated ones as the benches land.
 
 .. list-table::
    :header-rows: 1
@@ -160,6 +160,46 @@ Second review and later cases
      - serious
      - The model bench lets bit 7a of each side leave vref after share on the whole converter, at zero input in the same run that reads the zero-input pedestal, and takes each side's total as the capacitance that the bit switches over the fraction of vref that reaches the node. The pedestal is referred to the input through that total.
      - model_agreement
+
+Third review
+------------
+
+Once every row of the specification was built, the plan was reviewed again for the cost of a converter run, the droop after share, the linearity of the small bits and the SNDR stretch at slow_cold. The fixes of findings 28 and 29 are built. Those of findings 30 to 32 are in the plan, and their circuits and rows are still open (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The levers that the plan named (the finger redraw, the sampler slip on a nominal-part row, the trim bench at 0.15 CPU-minutes, core_notch at about 2) bring CI from about 302 to 211 to 224 CPU-minutes. CI packs its runs onto about 63 % of 8 cores, so that is 42 to 45 minutes, and 106 to 112 minutes on 2 cores against the 120 that CI has.
+     - serious
+     - The goal is at most 160 CPU-minutes, 150 the aim, which needs every bench at its ceiling. Both circuit faults are aimed at rows of few runs, the model bench's own runs are cut, and each bench's CPU time is measured against its ceiling.
+     - The README's CPU table from CI in a fresh clone; ci_cpu_budget in signoff/pending while CI is over 160
+   * - 29
+     - The outer PMOS of the sampler is 20 um at two fingers, so 10 um fingers, and a device in the sampler strip hangs 9.1 um from its row's gate edge, so such a finger ends outside the 23.7 um strip. Growing the four device rows keeps the tracks but takes the core to 0.0432 mm2, over its 0.04 mm2.
+     - serious
+     - Every device is drawn with the schematic's finger count (outer PMOS two 10 um fingers, outer NMOS two 6 um, inner PMOS one 4 um), with no W or L changed. Only the 10 um fingers need more room, so each strip grows by 1.3 um on the side of its PMOS row, to 26.3 um, and the core to 234.42 by 165.64 um (0.0388 mm2). The extracted core holds 366 MOS in place of 526.
+     - drc, lvs and the area goal on cdac_core.area_um2 (at most 40,000 um2); core_rejection_4tap with the sampled parasitic and bank spread; the sampler bench
+   * - 30
+     - The compensation serves bits 7 to 3, so bits 2 to 0 are about 4.5 % light, which gives the nominal part about 0.46 LSB of DNL. Capacitors of their own would be 1.8, 0.9 and 0.9 fF against the smallest cap_cmim of 2.13 fF, and larger units of those bits alone move the banks that hold two of them by 0.53 %, over the 0.5 % bank-weight budget.
+     - serious
+     - The nominal part's DNL and INL become rows of the project's own on the model, without noise or mismatch, at every locked corner. They stand at the specification's 0.7 and 1.0 LSB, and go to 0.2 LSB with the small slots of every bank enlarged alike, which is still open.
+     - nominal_dnl and nominal_inl at 0.7 and 1.0 LSB; the 0.2 LSB rows stand in signoff/pending
+   * - 31
+     - At slow_cold sample 5 the model reads 50.37 dB, 1.72 mV rms of error. With the comparator's noise at its 0.4 mV budget and the small bits at weight, about 1.58 mV (51.1 dB) would remain, so a term is missing from the SNDR budget. The worst of 24 records of 256 conversions also spreads by about 1 dB at typical alone.
+     - serious
+     - The model is to be run term by term at slow_cold before any circuit change, with a record long enough that the worst of 24 reads the design. Not done yet.
+     - sndr_stretch (stretch, printed); listed in signoff/pending
+   * - 32
+     - Taken along the search's residue, the droop at fast_hot in a 12-tap mode is still about 0.48 LSB: 0.27 LSB before share and about 0.21 after it.
+     - serious
+     - The sampler bench takes the droop after share along the residue, and the share switches' gate tunnelling and the inner gate's leakage before share must fall. Not done yet.
+     - sampler_droop at every corner with mismatch samples; listed in signoff/pending
 
 Results of the covering runs
 ----------------------------

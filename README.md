@@ -2,7 +2,7 @@
 
 limpid-sar is a 9-bit differential SAR ADC for IHP SG13G2 whose sampling is a 4-tap charge-sharing FIR filter. The capacitive DAC is split into 16 banks of 16 unit capacitors per side, and each bank samples the input one 4 MHz clock period after the previous tap. The banks then share charge and convert as one binary array. In 4-tap mode this puts a notch at 1 MHz, so the ripple of a 1 MHz buck converter does not fold to DC at 250 kS/s, and no analog filter stage is added. The converter is built for the sensor hub of a wearable chip.
 
-Each bank samples through a transmission-gate T-switch whose middle node is clamped to vcm while the bank holds. The 512 units, the 16 samplers, the share and eq switches and the gain-compensation capacitors form one drawn core (cdac_core, 234.4 by 160.4 um), which every converter run simulates as extracted. The compensation capacitors give each large bit 4.5 % more capacitance on xp and xn, so that the DAC's steps grow as much as the charge that the top-plate parasitic samples, and the converter keeps one code per 3.516 mV.
+Each bank samples through a transmission-gate T-switch whose middle node is clamped to vcm while the bank holds. The 512 units, the 16 samplers, the share and eq switches and the gain-compensation capacitors form one drawn core (cdac_core, 234.4 by 165.6 um), which every converter run simulates as extracted. The compensation capacitors give each large bit 4.5 % more capacitance on xp and xn, so that the DAC's steps grow as much as the charge that the top-plate parasitic samples, and the converter keeps one code per 3.516 mV.
 
 ```
  vinp ─┬─[T-switch 0]──t0p─┬─[share]─┐             bottom plates ◄── 30 drivers from vref
@@ -113,9 +113,9 @@ Run the tests as CI does (pytest, then `signoff run` on every configuration in s
 make test
 ```
 
-Both commands build what they need first. `make build` makes the Python environment in build/venv from requirements.txt, compiles the sequencer for ngspice's d_cosim, checks the generated array netlist against its generator and draws the core into build/layout/cdac_core.gds. `make signoff` runs every configuration even after one fails, and exits with the worst status. Each bench also has its own target (`make convert CORNER=slow_cold`, `make model`, `make agreement`).
+Both commands build what they need first. `make build` makes the Python environment in build/venv from requirements.txt, compiles the sequencer for ngspice's d_cosim, compiles the model with its testbench and the sequencer through Verilator, checks the generated array netlist against its generator and draws the core into build/layout/cdac_core.gds. `make signoff` runs every configuration even after one fails, and exits with the worst status. Each bench also has its own target (`make convert CORNER=slow_cold`, `make model`, `make agreement`).
 
-The long records run on the model of one typical part, whose parameters the model bench measures first (about 4 CPU-minutes). They write text under doc/results/, misses included, and the plots of the datasheet come from them:
+The long records run on the model of one typical part, whose parameters the model bench measures first (about 2 CPU-minutes). They write text under doc/results/, misses included, and the plots of the datasheet come from them:
 
 ```
 make linearity spectra notch-sweep spectrum
@@ -124,7 +124,7 @@ make plots
 
 After a whole `make signoff`, `make tables` writes doc/results/rows.rst, the results table that doc/datasheet.rst includes.
 
-The project also needs ngspice 45 with its XSPICE code models, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (for the sequencer's flow), KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python), Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. The flow's own `make lvs` is not used, because it fails as installed.
+The project also needs ngspice 45 with its XSPICE code models, Icarus Verilog, Verilator 5, Yosys and OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (for the sequencer's flow), KLayout's Python module (`$PYTHON_EXE`, by default /opt/eda/bin/python), Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. The flow's own `make lvs` is not used, because it fails as installed.
 
 ## Layout of the repository
 
@@ -132,7 +132,7 @@ The project also needs ngspice 45 with its XSPICE code models, Icarus Verilog, Y
 |---|---|
 | spice/ | one subcircuit a file (cdac_core, cdac_array, bank_sampler, bp_driver, comparator), the top level sar_adc and the sequencer's d_cosim hookup |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| model/ | the real-number model of the analog top level and the testbench that runs it with the sequencer in Icarus |
+| model/ | the real-number model of the analog top level and the testbench that runs it with the sequencer (Verilator for the model bench, Icarus in one pytest case) |
 | benches/ | ngspice decks, the command benches' scripts (trim, model, agreement, sequencer bench and reset test), and crossings.toml for the runs outside CI at the crossings |
 | flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
 | layout/ | the klayout.db script that draws the CDAC core |

@@ -23,6 +23,11 @@ Bsn sn 0 V = {vcm} - v(diff) / 2
 * the same timepoints and codes (design notes, Where a conversion's time goes)
 .option klu
 
+* Integrate by the trapezoidal rule, which takes larger steps than the gear
+* method of the corner header at the same tolerances. It gave the same codes at
+* every corner (design notes, Where a conversion's time goes).
+.option method=trap
+
 * start from every node at 0 V, without an operating point (see the harness)
 .tran 10n {first + 6 * conversion} uic
 

@@ -120,6 +120,168 @@ Operating point before reset
 Where a conversion's time goes
    Eight 4-tap conversions on the extracted core take 1,069 CPU-seconds at typical (``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1``). Of the 22,974 timepoints, 86 % lie within 30 ns of a clock edge, about 70 at each falling edge (share, the comparator's evaluation) and 90 at each rising edge (the bottom plates and the track lines). A two-conversion run spent 229 of 282 s of its transient in device evaluation, 28,640 Newton iterations for 811 PSP devices (526 of them in the extracted core, whose wide devices extract finger by finger), about 10 us a device evaluation. A quarter of the timepoints are rejected by the truncation-error test: ``itl4=30`` and ``bypass=1`` each gave the identical 28,640 iterations and 7,686 timepoints. The sampler strip was later redrawn with the schematic's finger counts (Drawn core, Sampler fingers as in the schematic), which took the extracted core from 526 to 366 MOS and the converter from 811 to 651 PSP devices. On a deck of two 4-tap conversions at typical (started without an operating point, all three runs on a loaded machine at once), the KLU solver took 226 CPU-seconds against 260 with Sparse, with the same codes and 5,884 against 5,887 timepoints, and trapezoidal integration took 235 s with 4,792 timepoints and the same codes. The converter decks now set ``.option klu``; the rest of the benches keep Sparse, because ngspice's noise analysis does not run with KLU ("Noise simulation is not (yet) supported") and a sampler bench with KLU had not finished after 9 CPU-minutes, against 0.3 with Sparse. Trapezoidal integration was not taken: it changes how every edge is integrated, and only two conversions were compared.
 
+Where a run's time goes after the redraw
+   Every figure below comes from the extracted core (cdac_core as drawn, 366 MOS) at typical, on a shared machine (8 cores, other sessions running). CPU times are user plus system from ``/usr/bin/time -v``. Two-conversion runs are copies of a signoff run folder (run.sp, cells.spice, the co-simulation link and signoff's .spiceinit) with ``.tran`` cut to two conversions, ``rusage all`` after ``run`` and a few more nodes saved. They were made from ``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=0,1 -j 1 --out /tmp/runs/conv/base/convert01`` and run as ``ngspice -b run.sp`` in their own folder.
+
+   Two 4-tap conversions at typical on the redrawn core took 134.4 CPU-seconds (exp/base2): 28,685 Newton iterations over 7,706 timepoints, of which 1,786 (23 %) were rejected. Matrix load took 113.0 s, factor 9.6 s, solve 1.9 s and truncation 3.3 s. The iteration and timepoint counts are those of the old strip within 0.2 % (28,646 and 7,672), so the redraw cut the time a Newton iteration takes and nothing else. The load falls with the device count, about 6.0 us for each PSP device at each iteration.
+
+   .. list-table:: PSP devices of a converter run
+      :header-rows: 1
+
+      * - Block
+        - Devices
+      * - extracted core (cdac_core)
+        - 366
+      * - comparator (its trim decode, levels, drivers and share gating 50 of them)
+        - 73
+      * - bottom-plate drivers, 30
+        - 60
+      * - sg13g2_inv_1 before the drivers, 30
+        - 60
+      * - sg13g2_buf_1: 16 track lines, eq, cmp, cmp's dummy, reset pad
+        - 80
+      * - sg13g2_buf_2: clock pad, share, cmp_clk
+        - 12
+      * - total
+        - 651
+
+   Of the 5,920 accepted timepoints, 5,625 fall after the first 625 ns, 175.8 in each 250 ns clock cycle. Counted by phase after the rising clock edge (start of the source's 1 ns ramp):
+
+   .. list-table:: Accepted timepoints in a clock cycle, two 4-tap conversions, gear
+      :header-rows: 1
+
+      * - Phase after the rising edge
+        - Timepoints a cycle
+        - Cause
+      * - 0 to 1.5 ns
+        - 25.2
+        - clock pad (sg13g2_buf_2, unloaded but for the input bridge), then the restart after the ramp's end
+      * - 2.5 to 4.5 ns
+        - 41.8
+        - sequencer outputs: track lines, bottom plates, cmp_clk falling, xp and xn stepping
+      * - 4.5 to 30 ns
+        - 20.0
+        - bottom plates, xp and the reference settling
+      * - 125 to 126.5 ns
+        - 24.2
+        - clock pad, falling edge
+      * - 127.5 to 135 ns
+        - 38.1
+        - cmp_clk rising, the comparator's regeneration and latch
+      * - 30 to 125 and 135 to 250 ns
+        - 23.5
+        - quiet, one point a print step (10 ns)
+
+   A half cycle in which only the clock pad switches (the falling edges while the banks track) costs 40 timepoints; one in which the sequencer's outputs change costs 92 to 121. The clock pad's two edges alone are 28 % of every cycle's timepoints. Of the 175.8 points, 22.7 are exact step doublings after a breakpoint, in which ngspice restarts at a tenth of the step before and order 1: 10.2 after the ends of the clock source's ramps, 4.2 after their starts and 7.9 after the output bridges' ramps. Iterations average 3.7 a timepoint, so the rejected points cost about a fifth of the run. ``itl4=30`` was measured earlier without change, so the rejections come from the truncation-error test, not from failed Newton solves.
+
+   Each was made alone on the two-conversion copy (``ngspice -b run.sp``), against exp/base2 (28,685 iterations, 7,706 timepoints, 134.4 CPU-seconds, codes 31 and 99). Iterations are the figure to compare, because CPU time on the shared machine moved by about 5 % between identical decks.
+
+Higher gear order (not kept)
+   ``.option maxord=3`` gave exactly 28,685 iterations and 7,706 timepoints (138.6 s). ngspice raises the order only from 1 to 2, so maxord above 2 does nothing.
+
+Trapezoidal integration (kept, see below)
+   ``.option method=trap`` after the corner header's ``method=gear``: 24,646 iterations (14 % fewer), 6,202 timepoints (20 % fewer), 1,403 rejected, 126.8 CPU-seconds, codes 31 and 99. Accepted points fell from 175.8 to 142.1 a cycle, in every burst alike (clock pad edges 20 in place of 25, sequencer outputs 29 in place of 42, comparator 24 in place of 30). A test deck showed that a later ``.option method=trap`` does override the header's gear.
+
+Largest step of 50 ns (not kept)
+   ``.tran 10n ... 0 50n uic``: 27,662 iterations (3.6 % fewer), 7,248 timepoints, 138.2 s, codes 31 and 99. The quiet points fell from 23.5 to 7.1 a cycle, but they take few iterations. The fir_notch bench reads the tone's amplitude as the largest sampled input, which a coarser step would lower (by 1.2 % at 50 ns on a 1 MHz tone), so it could only go into convert. Left for a later change, because it was not verified over whole runs.
+
+Output bridge ramps of 100 ps (not kept)
+   ``t_rise=100p t_fall=100p`` on the output dac_bridge in place of 1 ns: 28,160 iterations (1.8 % fewer), 7,590 timepoints, codes 31 and 99. The stdcell buffers' own edges set the steps, not the bridge's ramp.
+
+Clock edge without breakpoints (not kept)
+   The clock source as a B-source whose edges are raised-cosine ramps of 1.36 ns (0.8 ns from 10 to 90 %, as the 1 ns linear ramp) registers no breakpoints, so no restart follows the ramp's end. It cost more: 31,314 iterations (9 % more), 2,013 rejected, 159.5 s, because without a breakpoint at the start of each edge the step runs into the edge and is rejected.
+
+rshunt on the redrawn core
+   The harness's ``.option rshunt=1e12`` was removed from a copy of the whole 4-tap convert deck at typical (eight conversions, exp/norshunt, from the run folder of ``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=0,1 -j 1 --out /tmp/runs/conv/base/convert01``). On the old strip that deck stopped at 11.4 us with a timestep too small. On the redrawn core it ran to the end: 113,517 iterations over 30,310 timepoints (7,184 rejected), 621 CPU-seconds, codes 31, 99, 167, 233, 293, 362, 427 and 487, line fit 0.5274 LSB, gain error +0.2853 %, zero code 256, all exactly as the same deck with rshunt (534 s of wall time for that run, which had no rusage). Only typical was run, so rshunt stays.
+
+Trapezoidal integration over whole runs (kept in convert and fir_notch)
+   The convert deck now sets ``.option method=trap`` after ``.option klu``, which overrides the corner header's ``method=gear`` (reltol stays 1e-4 and no other tolerance moved). ``signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=0,1,2,3 -j 1`` gave exactly the same eight codes, line fit, gain error and zero code in every mode as the same command before the change (runs /tmp/runs/conv/base/convert01, /tmp/runs/conv/base/convert23 and /tmp/runs/conv/after/convert):
+
+   .. list-table:: convert at typical, eight conversions, gear against trap
+      :header-rows: 1
+
+      * - Mode
+        - Codes (both)
+        - Line fit, gain error, zero code (both)
+        - CPU-seconds, gear
+        - CPU-seconds, trap
+      * - 0
+        - 31 99 168 233 293 362 427 487
+        - 0.4262 LSB, +0.232 %, 256.1
+        - 451
+        - 357
+      * - 1
+        - 31 99 167 233 293 362 427 487
+        - 0.5274 LSB, +0.2853 %, 256
+        - 534
+        - 475
+      * - 2
+        - 31 99 167 233 293 362 427 487
+        - 0.5274 LSB, +0.2853 %, 256
+        - 814
+        - 600
+      * - 3
+        - 31 99 167 233 293 362 427 487
+        - 0.5274 LSB, +0.2853 %, 256
+        - 683
+        - 580
+
+   The four runs took 2,491.6 CPU-seconds with gear (user plus system of the two signoff commands, 989.7 and 1,501.9) and 2,016.7 with trap, 19 % less, on the shared machine. The times of single runs are wall-clock times between their run folders' files, with the single-threaded run at 99 % of a core, and each includes signoff's own setup (the extraction of the core and the deck), so they spread more than the totals.
+
+   The fir_notch deck sets the same option. ``signoff sim signoff/limpid_sar.toml fir_notch --corner typical,slow_cold,fast_hot`` before (``-j 1``, /tmp/runs/conv/base/fir) and after (``-j 2``, /tmp/runs/conv/after/fir) gave the same six codes and figures at each corner:
+
+   .. list-table:: fir_notch, six conversions, gear against trap
+      :header-rows: 1
+
+      * - Corner
+        - Codes (both)
+        - Rejection, gain error, zero code (both)
+        - CPU-seconds, gear
+        - CPU-seconds, trap
+      * - typical
+        - 384 127 258 256 254 256
+        - 42.18 dB, +0.3906 %, 255.5
+        - 407
+        - 309
+      * - slow_cold
+        - 383 128 258 256 254 256
+        - 42.11 dB, -0.3906 %, 255.5
+        - 373
+        - 302
+      * - fast_hot
+        - 385 127 258 256 255 256
+        - 44.71 dB, +0.7812 %, 256
+        - 395
+        - 342
+
+   The three runs took 1,179.8 CPU-seconds with gear and 957.4 with trap (19 % less), user plus system of each signoff command on the shared machine. The agreement bench builds its transistor conversions from the convert deck's body, so they now integrate by the trapezoidal rule too. Those runs (slow_cold and fast_hot with mismatch and a trim code) were not repeated here. The model bench's trim and pedestal cycles take the harness, not the convert deck, and keep gear.
+
+   On the two-conversion copy without rshunt (exp/norshunt2): 28,767 iterations and 7,716 timepoints against 28,685 and 7,706 with it, 131.2 CPU-seconds, codes 31 and 99. rshunt costs nothing measurable, so removing it would buy no time. The full deck's 621 against 534 seconds above is the shared machine's spread, not rshunt.
+
+Trapezoidal integration in the power deck (not kept)
+   ``signoff sim signoff/limpid_sar.toml power --corner typical -j 1`` gave 2.752 uW in 382.1 CPU-seconds with gear (/tmp/runs/conv/base/power) and 2.770 uW in 383.9 CPU-seconds with ``.option method=trap`` (/tmp/runs/conv/after/power). The figure moved by 0.65 % and the run took no less time, so the power deck keeps gear. Its input is a 62.5 kHz sine, which keeps every tracking bank's charge moving, and the figure integrates the supply currents, which the trapezoidal rule computes differently at each edge.
+
+Trapezoidal integration with a 50 ns largest step (measured, not verified)
+   Both together on the two-conversion copy (exp/trap_tmax50): 23,450 iterations and 5,700 timepoints against 24,646 and 6,202 for trap alone, 114.3 CPU-seconds, codes 31 and 99. The step limit adds about 5 % to the trapezoidal rule's 14 %. It belongs in convert only (fir_notch reads its tone's amplitude from the sampled input), and it was not run over whole decks in every mode, so it is not in the deck.
+
+   The trapezoidal power run accepted 14,123 timepoints against 17,454 with gear (the rows of power.txt), so the option did take effect, yet the CPU time did not fall.
+
+What a converter run still misses
+   A 4-tap convert run at typical now takes about 475 CPU-seconds (7.9 CPU-minutes) on the shared machine, against the 4 CPU-minute ceiling of one converter run (limpid-sar architecture, Budgets), and the 12-tap modes about 580 to 600. The ceiling needs about half of what is left, which none of the harness's levers gives:
+
+   - The clock pad's two edges cost 20 of the 142 points of a cycle with the trapezoidal rule. They are the bench's real clock (1 ns edges through 50 Ohm into a sg13g2_buf_2), and every shape tried that keeps them (a slower edge with wire load, edges without breakpoints, bursts overlapped by shorter bridge delays) cost as much or more.
+   - Device evaluation is 85 % of the time, and the extracted core holds 366 of the 651 PSP devices. Outside the core there are 285, and each is a stdcell buffer or driver that a sequencer output needs, or the comparator. The comparator's trim decode, select levels, trim drivers and share gating are 50 devices (7.7 % of every iteration) that hold still in every converter run but switch with share. Fewer of them would be a comparator change, with comparator_trim rerun at the three corners, which was not started here.
+   - A 50 ns largest step in convert would add about 5 % (measured on two conversions only).
+
+Core bench solver
+   A core_notch run took about 135 CPU-seconds at typical with the Sparse solver (270 s for two mismatch samples, ``signoff sim signoff/cdac_core.toml core_notch --corner typical --samples 2 -j 2``, machine shared with other simulations), against the ceiling of 90. With ``.option klu`` the same two runs took 165 s, with rejection, excess and spread unchanged in every printed digit and the frame voltages within 1 uV. Starting every node from 0 V as well (``uic``) took 215 s, because the start-up from 0 V costs more than the operating point, which converges at once with rshunt. The deck sets KLU and keeps its operating point.
+
+Sequencer delays against the edge bursts
+   A clock edge costs the converter about 25 timepoints in the 1.5 ns of the clock's own edge and its pad buffer, and about 40 more when the sequencer's outputs switch 2.5 ns later (the input bridge, d_cosim and the output bridge each add 1 ns by default). Two 4-tap conversions at typical with the bridge delays at 1 ps and the d_cosim delay at 0.3 ns, so that the two bursts overlap, took 7,531 timepoints and 28,358 Newton iterations against 7,672 and 28,646 (145 against 160 CPU-seconds on a shared machine). The bursts do not merge, because each event has its own fast nodes, and the default delays were kept.
+
+A clock-net load on the pad buffer
+   The clock pad buffer drives only the sequencer's input bridge, so its output edge is a few tens of ps. With 20 fF of estimated wire load on clk, two 4-tap conversions at typical took 8,712 timepoints and 30,796 Newton iterations against 7,672 and 28,646 (187 against 160 CPU-seconds), because a slower edge keeps the step small for longer. The load was not added.
+
 Transmission-gate samplers
 --------------------------
 

@@ -11,8 +11,8 @@
 * Give every node 1 TOhm to ground. Without it a 4-tap conversion deck on the
 * first drawn core stopped at 11.4 us with a timestep too small. On the redrawn
 * core the same deck at typical ran to the end with the same codes, and the
-* other corners were not tried without it, so it stays. A top plate
-* held at 1.05 V then loses 1.05 pA, which moves a 336 fF bank by 9 uV over
+* other corners were not tried without it, so it stays. Through it a top
+* plate held at 1.05 V loses 1.05 pA, which moves a 336 fF bank by 9 uV over
 * the longest hold before share (2.9 us) and xp - xn by under 0.003 LSB.
 .option rshunt=1e12
 

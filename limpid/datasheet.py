@@ -191,7 +191,8 @@ def bench_cells(folder, bench):
 
 
 def on_model(row):
-    return re.match(r"(stretch, )?model\b", row["text"].lower()) is not None
+    # A figure of the model bench comes from the model, whatever its row's text begins with.
+    return row["bench"] == "model" or re.match(r"(stretch, )?model\b", row["text"].lower()) is not None
 
 
 def source_of(row, values, folder):

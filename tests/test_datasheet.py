@@ -445,3 +445,14 @@ def test_extracted_block_and_logic_rows_name_their_source(tmp_path):
     (folder / "spec" / "table.md").write_text(
         HEADING + "| Icarus: outputs still unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |\n")
     assert datasheet.result_rows(folder, logic) == [["reset", "at most 0", "0", "0 at typical", "none", "logic", "met"]]
+
+
+def test_model_bench_row_is_a_model_figure_whatever_its_text(tmp_path):
+    folder, configuration = write_run(
+        tmp_path / "run", ["nominal,typical,0.62,LSB,layout"],
+        ["| nominal part, model: largest INL | at most 1 | 0.62 | LSB | typical | 0.62 | 0.62 | met |"])
+    configuration.write_text('[[spec]]\nname = "nominal"\nfigure = "model.inl_lsb"\nmax = 1.0\nunit = "LSB"\n'
+                             'about = "nominal part, model: largest INL"\n')
+    rows = {row[0]: row for row in datasheet.result_rows(folder, configuration, partial=True)}
+    assert rows["nominal"][5:] == ["model", "met"]
+

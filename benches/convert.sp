@@ -38,8 +38,8 @@ Bsn sn 0 V = {vcm} - v(diff) / 2
 
 * Integrate by the trapezoidal rule in place of the corner header's gear. At the
 * same tolerances it takes larger steps, and over eight conversions in each mode
-* it gave the same codes in about 19 % less CPU time (design notes, Where a
-* conversion's time goes).
+* it gave the same codes in about 19 % less CPU time (design notes,
+* Trapezoidal integration over whole runs).
 .option method=trap
 
 * start from every node at 0 V, without an operating point (see the harness)

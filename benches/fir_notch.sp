@@ -25,7 +25,7 @@ Bsn sn 0 V = {vcm} - v(diff) / 2
 
 * Integrate by the trapezoidal rule, which takes larger steps than the gear
 * method of the corner header at the same tolerances. It gave the same codes at
-* every corner (design notes, Where a conversion's time goes).
+* every corner (design notes, Trapezoidal integration over whole runs).
 .option method=trap
 
 * start from every node at 0 V, without an operating point (see the harness)

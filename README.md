@@ -83,25 +83,25 @@ Each of these ran once, outside CI, on the extracted core unless marked schemati
 
 ### CPU time of one run of each bench
 
-One ngspice thread a run, against the ceilings of the limpid-sar architecture (Budgets). The figures come from the run folders of CI on commit a1eef66 (the time from a run's deck or command to its last file, or the bench's own 'simulators used' or 'ngspice used' line), where CI ran up to eight runs at once on the machine's 8 cores, so each reads somewhat high.
+One ngspice thread a run, against the ceilings of the limpid-sar architecture (Budgets). The figures come from the run folders of CI on commits a1eef66 and 2e0b256 (the time from a run's deck or command to its last file, or the bench's own 'simulators used' or 'ngspice used' line), where CI ran up to eight runs at once on the machine's 8 cores, so each reads somewhat high.
 
 | Bench | CPU time of one run | Ceiling | |
 |---|---|---|---|
-| comparator_trim | 4.2 to 11.2 CPU-seconds (0.07 to 0.19 CPU-minutes), 5 of 90 runs over 9 s | 0.15 CPU-minutes | missed in 5 runs |
+| comparator_trim | 4.2 to 11.2 CPU-seconds (0.07 to 0.19 CPU-minutes), 5 and 2 of the 90 runs over 9 s | 0.15 CPU-minutes | missed in a few runs |
 | sampler | 12 to 21 CPU-seconds, schematic | none | |
 | core_notch | 61 to 80 CPU-seconds on the extracted core | 1.5 CPU-minutes | met |
-| convert (eight conversions) | 345 s in mode 0, 414 s in 4-tap mode, 523 and 557 s in the 12-tap modes, typical | 4 CPU-minutes | missed |
-| fir_notch (six conversions) | 328 to 340 CPU-seconds | 4 CPU-minutes | missed |
-| power (six conversions, gear) | 345 CPU-seconds | 4 CPU-minutes | missed |
-| model (block runs and the model) | 39.4 to 59.5 CPU-seconds of simulators: converter cycles about half, trim, sampler and capacitance matrix the rest, the model under Verilator 1 to 2 s | 1 CPU-minute | at the ceiling |
-| agreement | 460 to 490 CPU-seconds: eight conversions on transistors, the trim of the converter's own comparator, its offset and the model's block runs | 6 CPU-minutes | missed |
+| convert (eight conversions) | 344 to 345 s in mode 0, 404 to 414 s in 4-tap mode, 523 to 557 s in the 12-tap modes, typical | 4 CPU-minutes | missed |
+| fir_notch (six conversions) | 303 to 340 CPU-seconds | 4 CPU-minutes | missed |
+| power (six conversions, gear) | 345 to 362 CPU-seconds | 4 CPU-minutes | missed |
+| model (block runs and the model) | 38.7 to 65.6 CPU-seconds of simulators: converter cycles about half, trim, sampler and capacitance matrix the rest, the model under Verilator 1 to 2 s | 1 CPU-minute | missed in one run |
+| agreement | 460 to 499 CPU-seconds: eight conversions on transistors, the trim of the converter's own comparator, its offset and the model's block runs | 6 CPU-minutes | missed |
 | sequencer_bench, sequencer_reset | 2 and under 1 CPU-seconds | | |
-| sequencer_flow (OpenROAD, synthesis to route) | 2.1 minutes | | |
+| sequencer_flow (OpenROAD, synthesis to route) | 1.7 to 2.1 minutes | | |
 | tone (64 no-filter conversions, outside CI) | 115.7 CPU-minutes on the first drawn core at slow_cold, gear | none | |
 
 A converter run spends about 85 % of its time evaluating its 651 PSP devices (366 of them in the extracted core) at every Newton iteration, and most of its timepoints in the few ns after each clock edge (design notes, Where a run's time goes after the redraw). The misses stand in signoff/pending.
 
-The whole CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it, PYTHON_EXE unset) on commit a1eef66 took 25.2 minutes on this machine's 8 cores, 1512 s of it in `make test`, and 159.1 CPU-minutes (9,472.4 s user and 74.8 s system), against the 160 CPU-minutes of the plan and its aim of 150, with nothing else running on the machine. The spec rows took 1209 s of wall time in the converter's sign-off, the faults 93 s, and the drawn core's whole sign-off about 160 s. The same CI on commit c0f1dd5 took 302.2 CPU-minutes and 60.1 minutes. Per bench, the run on a1eef66 spent about 47.5 CPU-minutes in agreement, 30.7 in convert, 22.2 in model, 16.6 in fir_notch, 13.9 in core_notch, 9.9 in comparator_trim, 5.8 in power, 4.0 in the sampler bench and 2.1 in the sequencer's flow. On a machine of 2 cores the same work would take at least 80 minutes.
+The whole CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with an empty HOME and shared/ beside it, PYTHON_EXE unset) on commit a1eef66 took 25.2 minutes on this machine's 8 cores, 1512 s of it in `make test`, and 159.1 CPU-minutes (9,472.4 s user and 74.8 s system), against the 160 CPU-minutes of the plan and its aim of 150, with nothing else running on the machine. CI on commit 2e0b256, which changed the results table's generator and the records, gave the same figures in every row in 25.3 minutes and 156.6 CPU-minutes (9,326.1 s user and 69.5 s system). In the converter's sign-off the spec rows took about 1200 s of wall time and the faults about 92 s. Per bench, the run on a1eef66 spent about 47.5 CPU-minutes in agreement, 30.7 in convert, 22.2 in model, 16.6 in fir_notch, 13.9 in core_notch, 9.9 in comparator_trim, 5.8 in power, 4.0 in the sampler bench and 2.1 in the sequencer's flow. The same CI on commit c0f1dd5 took 302.2 CPU-minutes and 60.1 minutes. On a machine of 2 cores the work of one CI run would take at least 80 minutes.
 
 ## Running it
 

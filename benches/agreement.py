@@ -150,8 +150,8 @@ def main():
         spent["noise and sampler"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         parameters = folder / "model_parameters.txt"
         parameters.write_text("\n".join(lines) + "\n")
-        model = model_codes(parameters, inputs, folder / "model")
-        say("model: " + " ".join(str(result) for result in model))
+        predicted = model_codes(parameters, inputs, folder / "model")
+        say("model: " + " ".join(str(result) for result in predicted))
         spent["model"] = model_bench.children_cpu() - mark
     except (BenchError, CycleError, model_bench.BenchError, MeasurementError, TrimError, OSError, ValueError) as problem:
         say(f"FAILED: {problem}")
@@ -159,7 +159,7 @@ def main():
 
     say(f"simulators used {model_bench.children_cpu():.1f} s of CPU: "
         + ", ".join(f"{part} {seconds:.1f}" for part, seconds in spent.items()))
-    differences = [abs(first - second) for first, second in zip(transistor, model)]
+    differences = [abs(first - second) for first, second in zip(transistor, predicted)]
     print(f"trim_code = {code}")
     print(f"converter_offset_mv = {offset:.4f}")
     print(f"code_diff_lsb = {max(differences)}")

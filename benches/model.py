@@ -176,7 +176,7 @@ def core_capacitances(folder, header, netlist):
     probed = folder / "core_probed.spice"
     probed.write_text(text)
 
-    expected = ([f"vinp", "vinn"] + [f"track{bank}" for bank in range(BANKS)] + ["xp", "xn"] + plates
+    expected = (["vinp", "vinn"] + [f"track{bank}" for bank in range(BANKS)] + ["xp", "xn"] + plates
                 + ["share", "eq", "vcm", "vdda", "vss"])
     if ports != expected:
         raise BenchError(f"the core's ports are not those of its schematic: {' '.join(ports)}")

@@ -71,9 +71,9 @@ Operating range
      - the same at every corner
    * - Source impedance of each input
      -
-     - 1 kOhm
      -
-     - as simulated; it sets the spread of tap delays
+     - 1 kOhm
+     - the rejection rows are measured at 1 kOhm; a larger source impedance spreads the tap delays and reduces the 4-tap notch
    * - Analog power, 4-tap mode
      -
      - 2.763 uW

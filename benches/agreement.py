@@ -130,7 +130,7 @@ def main():
         spent["search"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         offset = corner_offset(folder, header, netlist, code)
         spent["offset"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
-        matrix = model_bench.core_capacitances(folder, header, netlist)
+        matrix, leakage = model_bench.core_capacitances(folder, header, netlist)
         spent["core"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
         totals, pedestals = corner_pedestals(folder, header, netlist, matrix, vref)
         spent["pedestal"], mark = model_bench.children_cpu() - mark, model_bench.children_cpu()
@@ -143,6 +143,7 @@ def main():
         # give the model this run's blocks and the converter's own offset
         lines = [f"# model parameters, corner {corner}, seed {seed}", f"vref_v {vref:g}", f"vcm_v {vcm:g}"]
         lines += model_bench.core_parameters(matrix, totals)
+        lines += model_bench.hold_droop(matrix, leakage)
         lines += [f"injection_mv {level:+.4f} {step:+.4f}" for level, step in pedestals]
         noise = model_bench.comparator_noise(folder, header, netlist)
         lines += [f"offset_mv {offset:.4f}", f"noise_mv {noise:.4f}", f"noise_seed {int(seed) + 1}"]

@@ -50,6 +50,11 @@ Vequalize equalize 0 0
 Vclock cmp_clk 0 0
 Vtrim trim 0 0
 
+* held levels of the leakage sweep, half the difference a side
+Vheld held 0 0
+Ehold_p hold_p vcm held 0 0.5
+Ehold_n hold_n vcm held 0 -0.5
+
 * probed nodes
 {probes}
 
@@ -92,6 +97,11 @@ wrdata noise_density.txt inoise_spectrum
 
 
 INJECTION_LEVELS_V = (-0.9, 0.0, 0.9)
+
+# Held differences of the leakage sweep, a little past full scale, because
+# the leakage rises steeply towards the ends of the range
+HOLD_LEVEL_MAX_V = 0.95
+HOLD_LEVEL_STEP_V = 0.025
 
 
 class BenchError(RuntimeError):
@@ -169,7 +179,12 @@ def pair_rows(table, first, second, nodes, path):
 
 
 def core_capacitances(folder, header, netlist):
-    """Capacitance from each top plate and from xp and xn to every probed node, in fF."""
+    """Capacitance from each top plate and from xp and xn to every probed node, in fF.
+
+    The same deck then sweeps every bank's held difference with all banks
+    holding, and returns the current that flows into each top plate at each
+    level, from the off samplers and share switches, as a table.
+    """
     tops = [f"t{bank}{side}" for side in SIDES for bank in range(BANKS)]
     plates = bottom_plate_nets("p") + bottom_plate_nets("n")
     text, ports = probed_netlist(Path(netlist).read_text(), tops)
@@ -183,12 +198,16 @@ def core_capacitances(folder, header, netlist):
 
     nodes = tops + ["xp", "xn"] + plates
     levels = {net: ("{vref}" if net[3] == "a" else "0") for net in plates}
-    probes = [f"V_{node} {node} 0 dc {levels.get(node, '{vcm}')} ac 0" for node in nodes]
+    probes = [f"V_{node} {node} hold_{node[-1]} dc 0 ac 0" if node in tops
+              else f"V_{node} {node} 0 dc {levels.get(node, '{vcm}')} ac 0" for node in nodes]
 
     pairs = [(f"t{bank}p", f"t{bank}n") for bank in range(BANKS)] + [("xp", "xn")]
     steps = []
     for first, second in pairs:
         steps += pair_steps(first, second, nodes)
+    steps += ["* leakage against the held level",
+              f"dc vheld {-HOLD_LEVEL_MAX_V:g} {HOLD_LEVEL_MAX_V:g} {HOLD_LEVEL_STEP_V:g}",
+              "wrdata leakage.txt " + " ".join(f"v_{top}#branch" for top in tops)]
     deck = folder / "capacitance.sp"
     deck.write_text(CAPACITANCE_DECK.format(
         header=header, netlist=probed, probes="\n".join(probes), tracks=" ".join(["track"] * BANKS),
@@ -200,7 +219,29 @@ def core_capacitances(folder, header, netlist):
         path = folder / f"capacitance_{first}_{second}.txt"
         matrix.update(pair_rows(read_wrdata(path), first, second, nodes, path))
 
-    return matrix
+    return matrix, read_wrdata(folder / "leakage.txt")
+
+
+def hold_droop(matrix, leakage):
+    """Droop rate of the held difference against its level, in V/s, as model parameter lines.
+
+    Each bank's leakage currents charge its own sampled capacitance, and the
+    rate is the mean over the banks, positive where the difference shrinks.
+    """
+    # the sweep's own scale comes first
+    levels = leakage[next(iter(leakage))]
+    if len(levels) < 5 or levels.min() > -0.9 or levels.max() < 0.9:
+        raise BenchError("the leakage sweep does not span the input range")
+    rates = np.zeros_like(levels)
+    for bank in range(BANKS):
+        slopes = []
+        for side in SIDES:
+            column = f"v_t{bank}{side}#branch"
+            if column not in leakage:
+                raise BenchError(f"the leakage sweep holds no current {column}")
+            slopes.append(leakage[column] / (bank_sampled(matrix, side, bank) * 1e-15))
+        rates -= (slopes[0] - slopes[1]) / BANKS
+    return [f"droop_before_share_v_per_s {level:+.4f} {rate:.6g}" for level, rate in zip(levels, rates)]
 
 
 def bank_sampled(matrix, side, bank):
@@ -349,13 +390,14 @@ def sampler_parameters(folder, header):
     resistance = sampler.read_on_resistance(folder / "sampler_on.txt")
     delays = sampler.tap_delays(table)
     before, after = sampler.droop(table)
+    say(f"sampler: droop of a bank held at full scale {before / sampler.LSB:.3f} LSB before share, "
+        f"{after / sampler.LSB:.3f} LSB after")
     devices = sampler.flat_devices("", text, ("bank_sampler", "cdac_array"))
     stress, device, _ = sampler.mos_voltage_max(table, devices)
     say(f"sampler: largest MOS voltage {stress:.3f} V at {device}")
 
     lines = [f"r_on_kohm {level:+.4f} {value / 1e3:.4f}" for level, value in sorted(resistance.items())]
     lines += [f"tap_delay_ns {count} {delay:.4f}" for count, delay in zip(BANKS_TRACKING, delays)]
-    lines.append(f"droop_before_share_v_per_s {before / sampler.HOLD_BEFORE_SHARE:.6g}")
     lines.append(f"droop_after_share_v_per_s {after / sampler.HOLD_AFTER_SHARE:.6g}")
     return lines
 
@@ -394,7 +436,7 @@ def main():
         lines = [f"# model parameters, corner {corner}, seed {seed}", f"vref_v {vref:g}", f"vcm_v {vcm:g}"]
         spent = {}
         mark = children_cpu()
-        matrix = core_capacitances(folder, header, netlist)
+        matrix, leakage = core_capacitances(folder, header, netlist)
         say("core: capacitances read from the extracted core at hold")
         spent["core"], mark = children_cpu() - mark, children_cpu()
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -404,6 +446,7 @@ def main():
         finally:
             cycle.close()
         lines += core_parameters(matrix, totals)
+        lines += hold_droop(matrix, leakage)
         spent["converter"], mark = children_cpu() - mark, children_cpu()
         lines += [f"injection_mv {level:+.4f} {step:+.4f}" for level, step in pedestals]
 

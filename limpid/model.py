@@ -96,7 +96,8 @@ def ideal_parameters():
     lines += [f"r_on_kohm {level:g} 1" for level in (-0.45, -0.225, 0.0, 0.225, 0.45)]
     lines += [f"tap_delay_ns {banks} 0" for banks in (16, 12, 8, 4)]
     lines += [f"injection_mv {level:g} 0" for level in (-0.9, -0.45, 0.0, 0.45, 0.9)]
-    lines += ["droop_before_share_v_per_s 0", "droop_after_share_v_per_s 0"]
+    lines += [f"droop_before_share_v_per_s {level:g} 0" for level in (-0.9, -0.45, 0.0, 0.45, 0.9)]
+    lines.append("droop_after_share_v_per_s 0")
     return "\n".join(lines) + "\n"
 
 

@@ -10,10 +10,25 @@ VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I | re.M)
 ERROR = re.compile(r"error|fatal|timestep too small|aborted|no such|not found|can't|cannot|singular", re.I)
 
 
+# A singular matrix met on the way through a stepping method ends that method, and the next one is tried.
+STEPPING_START = re.compile(r"Starting (dynamic gmin|true gmin|source) stepping", re.I)
+STEPPING_END = re.compile(r"(dynamic gmin|true gmin|source) stepping (failed|completed)", re.I)
+STEPPING_SINGULAR = re.compile(r"^\s*Warning: singular matrix", re.I)
+
+
 def error_lines(lines, error=ERROR):
     """Lines that report an error, other than an operating-point fallback or an echoed command."""
-    return [line.strip() for line in lines
-            if error.search(line) and not FALLBACK.match(line) and not line.lstrip().startswith("ngspice")]
+    found = []
+    stepping = False
+    for line in lines:
+        if STEPPING_START.search(line):
+            stepping = True
+        quiet = FALLBACK.match(line) or line.lstrip().startswith("ngspice") or (stepping and STEPPING_SINGULAR.match(line))
+        if error.search(line) and not quiet:
+            found.append(line.strip())
+        if STEPPING_END.search(line):
+            stepping = False
+    return found
 
 
 def run_batch(deck, folder, failure, error=ERROR):

@@ -29,10 +29,12 @@ module sar_adc_model (
   localparam int TRACK_WINDOW = 8;
   localparam int TRACK_STEPS = 16;
 
-  localparam int TABLE_ROWS = 64;
+  localparam int TABLE_ROWS = 128;
   localparam int RESISTANCE = 0;
   localparam int TAP_DELAY = 1;
   localparam int INJECTION = 2;
+  localparam int HOLD_DROOP = 3;
+  localparam int TABLES = 4;
 
   // parameters from the file
   real vref;
@@ -49,11 +51,10 @@ module sar_adc_model (
   real offset_v;
   real noise_v;
   int  seed;
-  real droop_before_per_s;
   real droop_after_per_s;
-  real table_x [3][TABLE_ROWS];
-  real table_y [3][TABLE_ROWS];
-  int  table_rows [3];
+  real table_x [TABLES][TABLE_ROWS];
+  real table_y [TABLES][TABLE_ROWS];
+  int  table_rows [TABLES];
 
   // capacitances derived from them
   localparam int UNITS_ONLY = 0;
@@ -225,14 +226,15 @@ module sar_adc_model (
   endfunction
 
   // Names of the parameter file, the single values first
-  localparam int SINGLE_NAMES = 7;
-  localparam int UNIT = 7;
-  localparam int PARASITIC = 8;
-  localparam int NODE = 9;
-  localparam int COMPENSATION = 10;
-  localparam int RESISTANCE_ROW = 11;
-  localparam int TAP_DELAY_ROW = 12;
-  localparam int INJECTION_ROW = 13;
+  localparam int SINGLE_NAMES = 6;
+  localparam int UNIT = 6;
+  localparam int PARASITIC = 7;
+  localparam int NODE = 8;
+  localparam int COMPENSATION = 9;
+  localparam int RESISTANCE_ROW = 10;
+  localparam int TAP_DELAY_ROW = 11;
+  localparam int INJECTION_ROW = 12;
+  localparam int DROOP_ROW = 13;
 
   function automatic string keyword_name(input int index);
     case (index)
@@ -241,8 +243,7 @@ module sar_adc_model (
       2: return "offset_mv";
       3: return "noise_mv";
       4: return "noise_seed";
-      5: return "droop_before_share_v_per_s";
-      6: return "droop_after_share_v_per_s";
+      5: return "droop_after_share_v_per_s";
       UNIT: return "unit_ff";
       PARASITIC: return "parasitic_ff";
       NODE: return "node_ff";
@@ -250,12 +251,13 @@ module sar_adc_model (
       RESISTANCE_ROW: return "r_on_kohm";
       TAP_DELAY_ROW: return "tap_delay_ns";
       INJECTION_ROW: return "injection_mv";
+      DROOP_ROW: return "droop_before_share_v_per_s";
       default: return "";
     endcase
   endfunction
 
   function automatic int keyword_index(input string name);
-    for (int index = 0; index <= INJECTION_ROW; index++)
+    for (int index = 0; index <= DROOP_ROW; index++)
       if (name == keyword_name(index))
         return index;
     return -1;
@@ -375,7 +377,7 @@ module sar_adc_model (
         compensation_seen[side][net] = 0;
       end
     end
-    for (int table_id = 0; table_id < 3; table_id++)
+    for (int table_id = 0; table_id < TABLES; table_id++)
       table_rows[table_id] = 0;
     for (int index = 0; index < SINGLE_NAMES; index++)
       single_seen[index] = 0;
@@ -419,7 +421,6 @@ module sar_adc_model (
             1: vcm = value;
             2: offset_v = 1e-3 * value;
             3: noise_v = 1e-3 * value;
-            5: droop_before_per_s = value;
             default: droop_after_per_s = value;
           endcase
         end
@@ -486,10 +487,14 @@ module sar_adc_model (
         if (integer_word(1) < 1 || integer_word(1) > BANKS)
           malformed(path, line_number, "bank count outside 1 to 16");
         add_row(TAP_DELAY, integer_word(1), number_word(2), path, line_number);
-      end else begin
+      end else if (keyword == INJECTION_ROW) begin
         if (word_count != 3 || not_a_number(number_word(1)) || not_a_number(number_word(2)))
           malformed(path, line_number, "expected level and mV");
         add_row(INJECTION, number_word(1), 1e-3 * number_word(2), path, line_number);
+      end else begin
+        if (word_count != 3 || not_a_number(number_word(1)) || not_a_number(number_word(2)))
+          malformed(path, line_number, "expected level and V/s");
+        add_row(HOLD_DROOP, number_word(1), number_word(2), path, line_number);
       end
     end
     $fclose(file);
@@ -511,6 +516,8 @@ module sar_adc_model (
       $fatal(1, "%s needs five levels or more of r_on_kohm", path);
     if (table_rows[INJECTION] < 3)
       $fatal(1, "%s needs three levels or more of injection_mv", path);
+    if (table_rows[HOLD_DROOP] < 5)
+      $fatal(1, "%s needs five levels or more of droop_before_share_v_per_s", path);
     for (int banks = 4; banks <= 16; banks += 4) begin
       count = 0;
       for (int row = 0; row < table_rows[TAP_DELAY]; row++)
@@ -522,7 +529,7 @@ module sar_adc_model (
       $fatal(1, "%s: vref_v must be positive", path);
     if (noise_v < 0.0)
       $fatal(1, "%s: noise_mv must not be negative", path);
-    for (int table_id = 0; table_id < 3; table_id++)
+    for (int table_id = 0; table_id < TABLES; table_id++)
       sort_table(table_id);
 
     // Sum the capacitances, and check the binary weights
@@ -834,10 +841,16 @@ module sar_adc_model (
     return sum;
   endfunction
 
-  // Droop every bank towards zero over its hold, then conserve charge
+  // Droop of the held difference in one ns at a held level. The banks leak
+  // through their off switches at a rate that rises steeply towards the ends
+  // of the range, so the rate is looked up at the level, not scaled from it.
+  function automatic real hold_droop_per_ns(input real level_v);
+    return 1e-9 * interpolate(HOLD_DROOP, level_v, 1'b1);
+  endfunction
+
+  // Droop every bank over its hold, then conserve charge
   always @(posedge share) begin
     real droop_v;
-    real rate_per_ns;
     real plus_v;
     real minus_v;
     logic [29:0] word;
@@ -847,7 +860,6 @@ module sar_adc_model (
       $fatal(1, "bottom-plate controls are unknown at share, %t", $realtime);
     if (tap_count == 0)
       reset_word = word;
-    rate_per_ns = 1e-9 * droop_before_per_s / DROOP_REFERENCE_V;
 
     if (conversion_static && opened == 16'hffff) begin
       plus_v = static_v[0] + 0.5 * pedestal(input_dc_v);
@@ -855,7 +867,7 @@ module sar_adc_model (
       sampled_charge[0] = sampled_f[0] * plus_v;
       sampled_charge[1] = sampled_f[1] * minus_v;
       for (int tap = 0; tap < tap_count; tap++) begin
-        droop_v = rate_per_ns * (plus_v - minus_v) * ($realtime - tap_at_ns[tap]);
+        droop_v = hold_droop_per_ns(plus_v - minus_v) * ($realtime - tap_at_ns[tap]);
         sampled_charge[0] -= 0.5 * droop_v * tap_f[tap][0];
         sampled_charge[1] += 0.5 * droop_v * tap_f[tap][1];
       end
@@ -873,7 +885,7 @@ module sar_adc_model (
       for (int side = 0; side < SIDES; side++)
         sampled_charge[side] = 0.0;
       for (int bank = 0; bank < BANKS; bank++) begin
-        droop_v = opened[bank] ? rate_per_ns * (top_v[0][bank] - top_v[1][bank])
+        droop_v = opened[bank] ? hold_droop_per_ns(top_v[0][bank] - top_v[1][bank])
                                  * ($realtime - held_at_ns[bank]) : 0.0;
         sampled_charge[0] += bank_f[0][bank] * (top_v[0][bank] - 0.5 * droop_v);
         sampled_charge[1] += bank_f[1][bank] * (top_v[1][bank] + 0.5 * droop_v);

@@ -83,9 +83,31 @@ def test_injection_adds_and_droop_pulls_towards_zero(image, tmp_path):
     assert held == pytest.approx([0.45 + 5.45e-3, -0.3 + 4.7e-3], abs=1e-7)
 
     # a held 0.45 V over the 125 ns from tap 0 to share in no-filter mode
-    droop = parameters(tmp_path, "droop", [("droop_before_share_v_per_s", "droop_before_share_v_per_s 9e4")])
+    droop = parameters(tmp_path, "droop", [("droop_before_share_v_per_s", "")],
+                       [f"droop_before_share_v_per_s {level} {1e5 * level}" for level in (-0.9, -0.45, 0, 0.45, 0.9)])
     _, held = run(image, droop, [(0, 0.45, 0.0, 0.0, 0.0), (0, -0.45, 0.0, 0.0, 0.0)])
     assert held == pytest.approx([0.45 * (1 - 1e5 * 125e-9), -0.45 * (1 - 1e5 * 125e-9)], abs=1e-7)
+
+
+def test_droop_before_share_follows_the_held_level(image, tmp_path):
+    # A bank that leaks only near the ends of the range: nothing up to 0.6 V,
+    # 2e5 V/s at 0.8 V and 6e5 V/s at 0.9 V, odd in the level.
+    rates = {0.0: 0.0, 0.6: 0.0, 0.8: 2e5, 0.9: 6e5}
+    rows = [f"droop_before_share_v_per_s {sign * level} {sign * rate}"
+            for level, rate in rates.items() for sign in ((1,) if level == 0 else (1, -1))]
+    path = parameters(tmp_path, "bend", [("droop_before_share_v_per_s", "")], rows)
+    levels = [0.3, 0.85, -0.85, 0.9]
+    _, held = run(image, path, [(2, level, 0.0, 0.0, 0.0) for level in levels])
+
+    # filter A: tap 0 is one bank of 16 held for 11.5 cycles, tap 1 one bank
+    # for 10.5 and so on, so the mean hold of the 16 banks is sum(w_k (11.5 - k)) / 16
+    weights = model.MODES[2][1]
+    mean_hold = sum(weight * (11.5 - tap) for tap, weight in enumerate(weights)) / 16 * model.TAU
+    expected = [level - math.copysign(np.interp(abs(level), list(rates), list(rates.values())), level) * mean_hold
+                for level in levels]
+    print(f"held {held} against {expected}")
+    assert held == pytest.approx(expected, abs=1e-7)
+    assert held[0] == pytest.approx(0.3, abs=1e-9)
 
 
 def test_offset_and_droop_after_share_move_the_code_down(image, tmp_path):

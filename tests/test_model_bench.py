@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,6 +94,55 @@ def test_core_parameters_give_the_node_its_remainder():
     nodes = {line.split()[1]: float(line.split()[2]) for line in lines if line.startswith("node_ff")}
     assert nodes["p"] == pytest.approx(6000.0 - 16 * 295.0 - plates * 1.0)
     assert nodes["n"] == pytest.approx(5000.0 - 16 * 295.0 - plates * 1.0)
+
+
+# hold droop against the held level
+
+
+def leakage_table(levels, current_p, current_n, banks=BANKS):
+    """A leakage sweep as wrdata gives it: the swept level first, then each top plate's current."""
+    table = {"v-sweep": np.asarray(levels, dtype=float)}
+    for bank in range(banks):
+        table[f"v_t{bank}p#branch"] = np.array([current_p(level) for level in levels])
+        table[f"v_t{bank}n#branch"] = np.array([current_n(level) for level in levels])
+    return table
+
+
+LEVELS = np.linspace(-0.95, 0.95, 39)
+
+
+def test_hold_droop_divides_each_side_by_its_bank():
+    # 1 nA/V leaks out of the p side and 3 nA/V into the n side, on banks of
+    # 296 fF (p, with 1 fF more) and 295 fF (n)
+    matrix = matrix_with(extra_p=1.0)
+    table = leakage_table(LEVELS, lambda level: -1e-9 * level, lambda level: 3e-9 * level)
+    rows = [line.split() for line in bench.hold_droop(matrix, table)]
+    assert all(row[0] == "droop_before_share_v_per_s" for row in rows)
+    levels, rates = (np.array([float(row[index]) for row in rows]) for index in (1, 2))
+    assert levels == pytest.approx(LEVELS, abs=1e-4)
+    expected = LEVELS * (1e-9 / 296e-15 + 3e-9 / 295e-15)
+    assert rates == pytest.approx(expected, rel=1e-5)
+    assert rates[-1] > 0 > rates[0]
+
+
+def test_hold_droop_takes_the_sign_of_an_expanding_leak():
+    # current into the high p plate and out of the low n plate widens the difference
+    table = leakage_table(LEVELS, lambda level: 2e-9 * level, lambda level: -2e-9 * level)
+    rates = [float(line.split()[2]) for line in bench.hold_droop(matrix_with(), table)]
+    assert rates[-1] == pytest.approx(-0.95 * 4e-9 / 295e-15, rel=1e-5)
+
+
+def test_hold_droop_refuses_a_missing_bank():
+    table = leakage_table(LEVELS, lambda level: 0.0, lambda level: 0.0)
+    del table["v_t7n#branch"]
+    with pytest.raises(bench.BenchError, match="v_t7n"):
+        bench.hold_droop(matrix_with(), table)
+
+
+def test_hold_droop_refuses_a_sweep_short_of_full_scale():
+    table = leakage_table(np.linspace(-0.5, 0.5, 21), lambda level: 0.0, lambda level: 0.0)
+    with pytest.raises(bench.BenchError, match="span"):
+        bench.hold_droop(matrix_with(), table)
 
 
 # cycle decks

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from limpid.ngspice_pipe import Pipe, run_batch
+from limpid.ngspice_pipe import Pipe, error_lines, run_batch
 
 ERROR = re.compile(r"error|fatal|aborted|no such|not found|can't|cannot|singular", re.I)
 
@@ -59,3 +59,22 @@ def test_a_batch_run_with_an_error_fails(tmp_path):
     deck.write_text("* broken\nV1 a 0 dc 1.2\nR1 a 0 1k\n.control\nalter nosuchsource dc=1\nop\n.endc\n.end\n")
     with pytest.raises(Failure, match="broken.sp"):
         run_batch(deck, tmp_path, Failure)
+
+
+# operating-point fallbacks
+
+
+def test_a_singular_matrix_inside_a_stepping_method_is_a_fallback():
+    log = ["Note: Starting true gmin stepping",
+           "Warning: singular matrix:  check nodes a and b",
+           "Warning: True gmin stepping failed",
+           "Note: Starting source stepping",
+           "Note: Source stepping completed"]
+    assert error_lines(log) == []
+
+
+def test_a_singular_matrix_outside_stepping_fails():
+    log = ["Note: Starting source stepping",
+           "Note: Source stepping completed",
+           "Warning: singular matrix:  check nodes a and b"]
+    assert error_lines(log) == ["Warning: singular matrix:  check nodes a and b"]

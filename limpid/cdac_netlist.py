@@ -17,6 +17,12 @@ MIM_FRINGE = 0.04 * 4
 # Switches take 0.2 um, where the product of on-resistance and off-leakage is lowest.
 SWITCH_LENGTH = 0.2
 
+# Share switches leak from the held banks into xp and xn at vcm until share
+# closes, most at ff, 85 C and 1.08 V with a bank near a rail.
+SHARE_LENGTHS = (0.15, 0.3)
+SHARE_REASONS = ("half the hold leakage of 0.2 um, 53 kOhm at slow_cold with the PMOS",
+                 "less hold leakage and less resistance than 0.2 um")
+
 # Sampled top-plate parasitic of a bank as a share of its units. Each large
 # bit gets that share of its own capacitance on xp and xn, driven with it, so
 # that the DAC's steps grow as much as the sampled charge does. Smaller bits
@@ -117,11 +123,12 @@ def gate_drivers(signal, nmos_um, pmos_um, reason):
             + inverter(f"{signal}_buf", f"{signal}_d", f"{signal}_n", nmos_um, pmos_um, reason))
 
 
-def transmission_gate(name, first, second, on, off, width_um, reason):
+def transmission_gate(name, first, second, on, off, width_um, reason, lengths_um=(SWITCH_LENGTH, SWITCH_LENGTH)):
     """Return an NMOS and a PMOS in parallel, on while on is high."""
+    nmos_reason, pmos_reason = reason if isinstance(reason, tuple) else (reason, reason)
     return [
-        mos(f"{name}_n", first, on, second, "vss", "nmos", width_um, SWITCH_LENGTH, reason),
-        mos(f"{name}_p", first, off, second, "vdda", "pmos", width_um, SWITCH_LENGTH, reason),
+        mos(f"{name}_n", first, on, second, "vss", "nmos", width_um, lengths_um[0], nmos_reason),
+        mos(f"{name}_p", first, off, second, "vdda", "pmos", width_um, lengths_um[1], pmos_reason),
     ]
 
 
@@ -144,8 +151,7 @@ def share_switches():
     for side in SIDES:
         for bank in range(BANKS):
             lines += transmission_gate(f"share_{side}{bank}", f"t{bank}{side}", f"x{side}",
-                                       "share_d", "share_n", 1.0,
-                                       "50 kOhm at slow_cold settles a bank in 10 ns")
+                                       "share_d", "share_n", 1.0, SHARE_REASONS, SHARE_LENGTHS)
     return lines
 
 

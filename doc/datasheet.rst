@@ -344,6 +344,8 @@ The table comes from CI's whole sign-off run on commit a1eef66 (README, Results)
 
 Each SNDR is that of a coherent record of 2048 conversions (spectra.txt), and DNL and INL come from a ramp histogram of 64 hits a code without the comparator's noise (linearity.txt), because noise of zero mean moves no code transition but scatters a short histogram (design notes, DNL from a noisy ramp). The limits of the specification are 49 dB of SNDR in no-filter mode (52 dB as a stretch), 0.7 LSB of DNL and 1.0 LSB of INL.
 
+These figures are for the typical corner. At ff, 85 C and 1.08 V, filters A and B fail the INL row: the nominal part reads 1.229 LSB against 1.0 LSB, from the hold leakage of the banks near the ends of the range (see Known limits).
+
 Rejection around the zeros
 --------------------------
 
@@ -425,7 +427,7 @@ Known limits
 These rows are measured and missed, and they stand in signoff/pending.
 
 * A held bank droops at fast_hot by 1.114 to 1.122 LSB over 4 samples, against a budget of 0.25 LSB (0.111 LSB at typical, 0.014 LSB at slow_cold). About a quarter of it comes before share, through the sampler's inner gate and the open share gates. The rest comes after share, mostly from gate tunnelling of the closed share switches while the bench holds xp and xn at full scale, which a real conversion would bring to vcm within a few decisions. Codes near full scale in the 12-tap modes of a fast part at 85 C can move by up to about one LSB (sampler bench, schematic, CI's whole sign-off run on commit a1eef66).
-* At ff, 85 C and 1.08 V, a crossing outside the locked corners, the same droop is 4.88 LSB (sampler bench, schematic, run outside CI, design review, Results of the covering runs). That case was recorded and not designed for.
+* Filters A and B fail the INL row at ff, 85 C and 1.08 V, a crossing outside the locked corners: the nominal part reads 1.229 LSB against 1.0 (0.619 LSB in 4-tap mode, 0.542 LSB without a filter), from the model on the extracted core (row nominal_inl_low_supply). Near the ends of the range the held banks leak through their off switches, and in the 12-tap modes they hold for six cycles on average, so the shared sample moves towards mid-scale by about 1.35 LSB at full scale, 0.34 LSB at 0.8 V and 0.18 LSB at 0.75 V (the model's leakage table and its mean hold of 1.5 us). The transmission-gate samplers were sized against this case as far as their on-resistance at slow_cold and their injection at typical allow (design notes, Hold leakage at the fast, hot, low-supply crossing).
 * The injection of a bank's sampler departs from a straight line by 0.503 LSB at fast_hot, against 0.25 LSB (0.219 LSB at typical, 0.246 LSB at slow_cold). It comes from the channel charge of the inner gate, which must stay at about 10 kOhm for slow_cold.
 * The largest voltage across any MOS of the samplers and the array reaches 1.368 V at fast_hot, 48 mV over the 1.32 V thin-oxide rating, from Miller overshoot at the sampler's inverter outputs and coupling into the outer gates.
 * A converter run on the extracted core costs 5.7 to 9.3 CPU-minutes for eight conversions and about 5.6 for six, against the ceiling of 4, and an agreement run about 8 against 6 (CI on commit a1eef66). The whole CI run takes 159 CPU-minutes against the plan's 160 (README, CPU time). Plan for this if you simulate the converter on transistors.

@@ -297,13 +297,18 @@ Overlap tunnelling at fast_hot
    The droop estimate took channel leakage alone and came out about three times low. Gate-to-drain overlap tunnelling, 5.2 pA/um for the NMOS and 10.5 pA/um for the PMOS with 1.1 V across it at fast_hot, does not fall with length. The inner gate's lengths were chosen again for the least width at its on-resistance (NMOS 0.3 um, PMOS 0.2 um). The droop still misses at fast_hot and is listed.
 
 Share switches leak after share
-   While share is closed, gate tunnelling of each share switch's NMOS (about 239 pA at fast_hot with its channel near vcm) flows into the shared array. With the bench holding xp and xn at full scale this is about three quarters of the 1.12 LSB droop at fast_hot. Shorter or narrower share switches cut it but slow the charge sharing between banks, which must settle before the first decision. Open and listed.
+   While share is closed, gate tunnelling of each share switch's NMOS (about 239 pA at fast_hot with its channel near vcm) flows into the shared array. With the bench holding xp and xn at full scale this is about three quarters of the 1.12 LSB droop at fast_hot. The share switches now take 0.15 um (NMOS) and 0.3 um (PMOS) against the hold leakage at ff, 85 C, 1.08 V, which cuts this tunnelling too, and the charge sharing still settles before the first decision. The droop still misses at fast_hot and is listed.
 
 Sampler bench artefacts
    Input steps of 0.9 V in 5 ns coupled through the 20 kOhm into the outer gates, so the bench's level changes take 40 ns. Separate operating points for each level took 7,500 of 12,400 Newton iterations, and a DC sweep halved the run. ``eq`` is an operator in ngspice expressions, so the bench names its net ``equalize``, and ``dc`` is a keyword of a source line, so no parameter may take that name.
 
 Hold-state operating point of the core
    With every bank holding, the top plates hang on off switches alone, and dynamic gmin stepping, true gmin stepping and source stepping all failed, so every analysis fell back to a transient operating point. The core bench starts with every bank tracking, which converges at once, and measures each top plate's capacitance in the transient with a known charge, against sixteen reference units.
+
+Hold leakage at the fast, hot, low-supply crossing
+   At ff, 85 C and 1.08 V a full-scale held level sits 0.09 V from the off gate of the inner T-switch device and of the share switch of the same type, and their channels leak steeply as the level nears the rail. The banks of the 12-tap modes hold for six cycles on average before share, so both ends of the shared sample are compressed. The model had taken its droop before share as one rate at full scale, scaled in proportion to the held difference, which acts as a gain, so its INL row could not see the bend. The model bench now sweeps every bank's held difference on the extracted core with all banks holding and gives the model the leakage rate at each level, and the row nominal_inl_low_supply holds the nominal part at that crossing. It read 1.561 LSB in filters A and B against 1.0 (``signoff sim signoff/limpid_sar.toml model --corner fast_hot_low_supply --samples 0``). On the schematic bank at full scale the n side took about 1 nA, 700 pA of it in the inner NMOS and 220 pA in the share NMOS.
+
+   Three changes were measured. A longer, wider inner PMOS (3.9 to 4.4 um at 0.25 um) with a narrower inner NMOS (1.3 to 1.4 um) cut the droop before share at the crossing from 3.70 to 2.5 to 2.9 LSB, but the injection at typical rose to 0.29 to 0.31 LSB against its 0.25 LSB row. A middle node left floating while the bank holds cut the DC leakage at full scale from 3754 to 1061 V/s, but the outer gates kicked it to 1.275 V at typical, past vdda, and the droop there with a moving input rose to 0.55 LSB. The share switches at 0.15 um (NMOS) and 0.3 um (PMOS) with the inner NMOS at 1.5 um were kept. They take the droop before share at the crossing to 2.85 LSB, the sampler to 9.28 kOhm at slow_cold and the injection at typical to 0.201 LSB, and the row to 1.229 LSB (sampler bench on the schematic and the model on the extracted core, runs outside CI). The model reaches 1.0 LSB when the leakage is scaled to about 0.6 of its value before these changes, and the kept changes leave 0.81 of it (3167 against 3918 V/s at full scale). Within the transmission-gate T-switch, the width, the length and the on-resistance trade against each other at a nearly fixed product, so the row stays in signoff/pending.
 
 Gain at slow_cold in no-filter mode
    With the compensation capacitors at 5 % of each large bit, the converter on the extracted core read -0.39 % of gain at typical but -0.96 % in 4-tap mode and -1.23 % in no-filter mode at slow_cold, where every bank opens at one edge and their injection adds gain of its own. The compensation is now 4.5 %, which centres the corners: -0.77 to +0.74 % over every mode at every locked corner.

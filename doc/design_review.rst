@@ -93,7 +93,7 @@ Second review and later cases
    * - 14
      - A single transmission gate at L = 0.3 um needs 2.5 um devices for 10 kOhm, which leak about 30 pA each at fast_hot into the held node, 0.41 LSB of droop in the 12-tap modes against 0.25.
      - serious
-     - A T-switch: a wide outer gate leaks only into the middle node, which a clamp holds at vcm, and the inner gate takes the length of least leakage for its on-resistance. Overlap tunnelling at fast_hot (5 pA/um NMOS, 10 pA/um PMOS) does not fall with length, so the inner gate is NMOS 1.8 um at 0.3 um and PMOS 4 um at 0.2 um. The droop still misses at fast_hot (1.12 LSB, about three quarters of it after share from the share switches' gate tunnelling while the bench holds xp and xn at full scale), and is listed.
+     - A T-switch: a wide outer gate leaks only into the middle node, which a clamp holds at vcm, and the inner gate takes the length of least leakage for its on-resistance. Overlap tunnelling at fast_hot (5 pA/um NMOS, 10 pA/um PMOS) does not fall with length, so the inner gate is NMOS 1.5 um at 0.3 um and PMOS 4 um at 0.2 um. The droop still misses at fast_hot, mostly after share from the share switches' gate tunnelling while the bench holds xp and xn at full scale, and is listed.
      - sampler bench with 4 mismatch samples at every locked corner (sampler_droop)
    * - 15
      - A model that applies 1 + p, or assumes perfect compensation, differs from transistors by 3 to 11 codes near full scale.
@@ -200,6 +200,11 @@ Once every row of the specification was built, the plan was reviewed again for t
      - serious
      - The sampler bench takes the droop after share along the residue, and the share switches' gate tunnelling and the inner gate's leakage before share must fall. Not done yet.
      - sampler_droop at every corner with mismatch samples; listed in signoff/pending
+   * - 33
+     - At ff, 85 C, 1.08 V, bank leakage near the rails bends 12-tap INL; the model's full-scale droop rate hid it.
+     - serious
+     - Droop taken against held level; share switches and inner NMOS resized. Still missed.
+     - nominal_inl_low_supply (pending)
 
 Results of the covering runs
 ----------------------------
@@ -293,7 +298,7 @@ Every figure below is from the schematic sampler bench: 16 bank samplers and the
      - 1.361
      - 0.041
 
-These runs were made while the compensation capacitors were still 5 % of each large bit. CI's run of the locked corners on the final array gives a droop of 0.111, 0.014 and 1.114 to 1.122 LSB, an injection of 0.219, 0.246 and 0.503 LSB, and a largest MOS voltage of 1.247, 1.139 and 1.368 V at typical, slow_cold and fast_hot (README, Results). The droop holds a bank at full scale before share and keeps xp and xn at full scale after it, where a conversion would bring them to vcm within a few decisions, so the figure after share is pessimistic. At fast_hot 0.27 LSB comes before share and 0.76 LSB after it, mostly from gate tunnelling of the closed share switches. The droop at ff, 85 C, 1.08 V (4.88 LSB) was expected to miss and is recorded, not designed for. The misses at the locked corners stand in signoff/pending: sampler_droop, sampler_injection and sampler_mos_voltage. The all-bank pedestal is 0.9 to 1.5 % of the input, so it acts mostly as gain, which the compensation capacitors and the converter_gain row take up.
+These runs were made while the compensation capacitors were still 5 % of each large bit. CI's run of the locked corners on the final array gives a droop of 0.111, 0.014 and 1.114 to 1.122 LSB, an injection of 0.219, 0.246 and 0.503 LSB, and a largest MOS voltage of 1.247, 1.139 and 1.368 V at typical, slow_cold and fast_hot (README, Results). The droop holds a bank at full scale before share and keeps xp and xn at full scale after it, where a conversion would bring them to vcm within a few decisions, so the figure after share is pessimistic. At fast_hot 0.27 LSB comes before share and 0.76 LSB after it, mostly from gate tunnelling of the closed share switches. The droop at ff, 85 C, 1.08 V (4.88 LSB in these runs) bends the nominal part's INL there, which the row nominal_inl_low_supply now holds (finding 33). The misses at the locked corners stand in signoff/pending: sampler_droop, sampler_injection and sampler_mos_voltage. The all-bank pedestal is 0.9 to 1.5 % of the input, so it acts mostly as gain, which the compensation capacitors and the converter_gain row take up.
 
 Comparator
 ^^^^^^^^^^

@@ -81,7 +81,7 @@ Each of these ran once, outside CI, on the extracted core unless marked schemati
 | -1 dBFS tone near F_S/2, no-filter mode, slow_cold, 64 conversions holding 31 cycles | `signoff sim signoff/limpid_sar.toml tone --corner slow_cold` | SNDR 53.9 dB, third harmonic -61.75 dBc (budget -60 dBc), codes 30 to 482 |
 | sampler, comparator and core at the crossings | see the design review, Results of the covering runs | every budget met but the sampler's droop, injection and largest MOS voltage at the fast corners (droop 4.88 LSB at ff, 85 C, 1.08 V, on the samplers of those runs) |
 | the sampler at ff, 85 C, 1.08 V, before and after the share switches and the inner NMOS were resized (schematic) | `signoff sim CONFIG sampler --corner fast_hot_low_supply` with that corner in a scratch configuration | droop before share 3.70 against 2.85 LSB, after share 1.50 against 1.23 LSB |
-| the model's INL at ff, 85 C, 1.08 V, nominal part, before and after the same change | `signoff sim signoff/limpid_sar.toml model --corner fast_hot_low_supply --samples 0` on commits e6fef57 and 1f0caca's circuit | 1.561 against 1.229 LSB in filters A and B; 0.706 against 0.619 LSB in 4-tap mode; leakage at full scale 3918 against 3167 V/s |
+| the model's INL at ff, 85 C, 1.08 V, nominal part, before and after the same change | `signoff sim signoff/limpid_sar.toml model --corner fast_hot_low_supply --samples 0` on commits e6fef57 and a757b57's circuit | 1.561 against 1.229 LSB in filters A and B; 0.706 against 0.619 LSB in 4-tap mode; leakage at full scale 3918 against 3167 V/s |
 | one 4-tap convert run and one core_notch run at typical, before and after the same change | `signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1 -j 1` and `signoff sim signoff/cdac_core.toml core_notch --corner typical --samples 0` on commit d4f2597 and on dd07de9's circuit, one after the other, alone on the machine | 398.8 against 392.0 and 68.7 against 66.1 CPU-seconds (user and system); line fit 0.527 against 0.426 LSB |
 | long records on the model, typical, sample 1 | `make linearity`, `make spectra`, `make notch-sweep`, `make spectrum` (doc/results/), on commit c0f1dd5's benches | worst \|DNL\| 0.345 LSB and \|INL\| 0.600 to 0.615 LSB with 64 hits a code in every mode, without the comparator's noise; SNDR 52.24 to 52.36 dB in every mode; 30 dB of rejection over 963 to 1021 kHz (4-tap), 382 to 418 kHz (filter A) and 251 to 265 kHz (filter B), from `make plots` |
 | one 4-tap convert run at typical, before and after the strip redraw | `signoff sim signoff/limpid_sar.toml convert --corner typical --at mode=1 -j 1` on commits 74d991d and 48d4bff, side by side | 607.2 against 516.7 CPU-seconds (user and system, gear), with two other runs on the machine; 526 against 366 MOS in the extracted core, 811 against 651 PSP devices in the converter; codes 168, 361 and 486 moved by one to 167, 362 and 487 |

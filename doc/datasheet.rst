@@ -430,4 +430,4 @@ These rows are measured and missed, and they stand in signoff/pending.
 * Filters A and B fail the INL row at ff, 85 C and 1.08 V, a crossing outside the locked corners: the nominal part reads 1.229 LSB against 1.0 (0.619 LSB in 4-tap mode, 0.542 LSB without a filter), from the model on the extracted core (row nominal_inl_low_supply, CI's whole sign-off run on commit dd07de9). Near the ends of the range the held banks leak through their off switches, and in the 12-tap modes they hold for six cycles on average, so the shared sample moves towards mid-scale by about 1.35 LSB at full scale, 0.34 LSB at 0.8 V and 0.18 LSB at 0.75 V (the model's leakage table and its mean hold of 1.5 us). The transmission-gate samplers were sized against this case as far as their on-resistance at slow_cold and their injection at typical allow (design notes, Hold leakage at the fast, hot, low-supply crossing).
 * The injection of a bank's sampler departs from a straight line by 0.474 LSB at fast_hot, against 0.25 LSB (0.201 LSB at typical, 0.221 LSB at slow_cold). It comes from the channel charge of the inner gate, which must stay at about 10 kOhm for slow_cold.
 * The largest voltage across any MOS of the samplers and the array reaches 1.370 V at fast_hot, 50 mV over the 1.32 V thin-oxide rating, from Miller overshoot at the sampler's inverter outputs and coupling into the outer gates.
-* A converter run on the extracted core costs 5.9 to 10.0 CPU-minutes for eight conversions and 5.4 to 5.8 for six, against the ceiling of 4, and an agreement run 7.9 to 9.1 against 6 (CI on commit dd07de9). The whole CI run took 169.9 CPU-minutes against the plan's 160 (README, CPU time). Plan for this if you simulate the converter on transistors.
+* A converter run on the extracted core costs 5.6 to 9.0 CPU-minutes for eight conversions and 4.9 to 5.4 for six, against the ceiling of 4, and an agreement run 7.7 to 8.4 against 6 (CI on commit 52a0932). The whole CI run took 154.9 CPU-minutes against the plan's 160, and 169.9 in another run of the same design (README, CPU time). Plan for this if you simulate the converter on transistors.

@@ -427,6 +427,9 @@ Rows on the nominal part
 Sampler slip against the nominal INL
    The sampler slip (tests/faults/sampler_inner_width.patch) now fails nominal_inl, 3 model runs in place of the 24 of inl. In a copy of the tree with the patch applied (``signoff sim signoff/limpid_sar.toml model --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out /tmp/runs/model/fault_nominal``) the nominal part read INL 0.575, 0.615 and 37.02 LSB and DNL 0.367, 0.368 and 1.000 LSB at typical, slow_cold and fast_hot: caught at fast_hot, where the slipped inner NMOS droops 98,000 V/s before share against 8,700 V/s in the clean part and the ramps miss the end codes. At typical and slow_cold the slip leaves INL within 0.04 LSB of the clean part, so the catch rests on fast_hot alone; it moves the 4-tap rejection from 45.2 to 41.1 dB at typical and filter B's from 54.2 to 19.6 dB at fast_hot as well. The patch's description now names the nominal_inl row and fast_hot.
 
+Sampler bench's operating point at ff, 85 C, 1.08 V
+   The model bench stopped on the sampler bench's log at that corner: the transient's operating point fell from dynamic gmin stepping to true gmin stepping, which met a singular matrix and failed, and source stepping then converged. The batch runner had taken the singular-matrix warning as an error although it already accepted the failed stepping method itself. It now treats a singular matrix inside a stepping method as part of that fallback, and still fails on one outside it (tests/test_ngspice_pipe.py).
+
 Sampler slip after the leakage table
    Once the droop before share came from the extracted core's leakage sweep, which the schematic patch does not reach, the slip (the inner NMOS at 15 um in place of 1.5 um) moved the nominal part only through the schematic sampler bench's droop after share, 8.8 LSB at full scale against about 0.6 at fast_hot. In a copy of the tree with the patch applied (``signoff sim signoff/limpid_sar.toml model --corner fast_hot --samples 0``) the nominal part read INL 1.136 LSB near mid-scale and DNL 0.750 LSB, and CI caught it there with the same figure. The margin over 1.0 LSB is smaller than before, and the catch still rests on fast_hot alone.
 
